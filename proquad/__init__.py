@@ -1,0 +1,1 @@
+"""Proquad I/Q modulator: sideband measurement and error model."""

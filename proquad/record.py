@@ -1,0 +1,75 @@
+"""ngspice wrdata records and coherent tone amplitudes."""
+
+import numpy as np
+
+RESAMPLE_POINTS = 8192
+
+
+class RecordError(Exception):
+    """The record cannot be measured."""
+
+
+def read_columns(path, names):
+    """Time and the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise RecordError(f"cannot read record {path}: {error.strerror}") from error
+    if not lines:
+        raise RecordError(f"record {path} is empty")
+
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise RecordError(f"record {path} has no column {', '.join(missing)} (header: {lines[0]!r})")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise RecordError(f"record {path} line {number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise RecordError(f"record {path} line {number}: {error}") from error
+    data = np.array(rows)
+    if data.shape[0] < 2:
+        raise RecordError(f"record {path} holds fewer than two samples")
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"record {path} holds a value that is not finite")
+
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise RecordError(f"record {path}: time does not increase")
+    return time, {name: data[:, header.index(name)] for name in names}
+
+
+def last_period(time, signal, period):
+    """The last whole period of the record, resampled on a uniform grid."""
+    stop = time[-1]
+    start = stop - period
+    if time[0] > start + 1e-3 * period:
+        raise RecordError(
+            f"record covers {time[-1] - time[0]:.4g} s, shorter than one period of {period:.4g} s")
+    uniform = start + np.arange(RESAMPLE_POINTS) * (period / RESAMPLE_POINTS)
+    return uniform, np.interp(uniform, time, signal)
+
+
+def tone_phasors(time, signal, frequencies, period):
+    """Complex peak amplitude of each tone over the last whole period, phase at its start."""
+    _, samples = last_period(time, signal, period)
+    samples = samples - samples.mean()
+    phasors = {}
+    for name, frequency in frequencies.items():
+        cycles = frequency * period
+        if abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles):
+            raise RecordError(f"{name} at {frequency:.6g} Hz is not coherent with the {period:.4g} s record")
+        if not 0 < round(cycles) < RESAMPLE_POINTS // 2:
+            raise RecordError(f"{name} at {frequency:.6g} Hz is outside the record's band")
+        kernel = np.exp(-2j * np.pi * round(cycles) * np.arange(RESAMPLE_POINTS) / RESAMPLE_POINTS)
+        # referred to the start of the window
+        phasors[name] = 2.0 * np.dot(samples, kernel) / RESAMPLE_POINTS
+    return phasors
