@@ -38,8 +38,8 @@ rbin bin_gen bb_in 50
 rbqp bqp_gen bb_qp 50
 rbqn bqn_gen bb_qn 50
 
-xmixi vdd 0 lo_ip lo_in bb_ip bb_in if_p if_n nbias qbias mixer
-xmixq vdd 0 lo_qp lo_qn bb_qp bb_qn if_p if_n nbias qbias mixer
+xmixi 0 lo_ip lo_in bb_ip bb_in if_p if_n nbias qbias mixer
+xmixq 0 lo_qp lo_qn bb_qp bb_qn if_p if_n nbias qbias mixer
 xout vdd 0 if_p if_n out_p out_n nbias out_buffer
 
 * PA driver input

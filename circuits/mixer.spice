@@ -1,5 +1,5 @@
 * proquad Gilbert up-conversion mixer
-.subckt mixer vdd vss lo_p lo_n bb_p bb_n if_p if_n nbias qbias
+.subckt mixer vss lo_p lo_n bb_p bb_n if_p if_n nbias qbias
 
 * sink bias filter
 xrnb nbias sink_gate vss sky130_fd_pr__res_high_po w=0.35 l=20   ; about 21 kohm, keeps LO and baseband off the shared bias line

@@ -10,8 +10,8 @@ xqgen vss lo_p lo_n sel_lo sel_hi li_p li_n lq_p lq_n vcm qgen
 xbufi vdd vss li_p li_n bi_p bi_n nbias lo_buffer
 xbufq vdd vss lq_p lq_n bq_p bq_n nbias lo_buffer
 
-xmixi vdd vss bi_p bi_n bb_ip bb_in if_p if_n nbias qbias mixer
-xmixq vdd vss bq_p bq_n bb_qp bb_qn if_p if_n nbias qbias mixer
+xmixi vss bi_p bi_n bb_ip bb_in if_p if_n nbias qbias mixer
+xmixq vss bq_p bq_n bb_qp bb_qn if_p if_n nbias qbias mixer
 
 xout vdd vss if_p if_n out_p out_n nbias out_buffer
 .ends proquad

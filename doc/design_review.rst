@@ -76,8 +76,11 @@ Rows named ``lo_chain.*`` and ``mixer.*`` are the project's own rows in
        by the model), which a generator meets with a low-pass filter. The balun's own
        contribution is held near -55 dBc, so the sum stays inside the -46 dBc line. The
        sideband bench drives a -50 dBc third harmonic at the phase of largest skew, which
-       ``proquad.harmonic`` computes for each LO.
-     - Every sideband row, and ``tests/test_harmonic.py``.
+       ``proquad.harmonic`` computes for each LO. In the LO chain bench at tt and 0.6 GHz a
+       -30 dBc source harmonic gives 2.6 degrees of skew and the sideband bench gives -31.0 dBc
+       of IRR, against -50.2 dBc with the -50 dBc limit (schematic).
+     - Every sideband row, ``lo_chain.skew_deg`` and ``lo_chain.h3_filter_dbc``, and
+       ``tests/test_harmonic.py``.
    * - S2
      - The PMOS bleed alternative for the load drop cuts off the quad at the baseband trough
        at ff_cold, where the trough side carries only 35% of its bias current while the
