@@ -2,13 +2,12 @@
 
 import argparse
 import math
-import os
 import sys
 
 import numpy as np
 
 from proquad.polyphase import band_of
-from proquad.record import RecordError, last_period, read_columns, tone_phasors
+from proquad.record import RecordError, last_period, lo_frequency, read_columns, record_path, report, tone_phasors
 
 COLUMNS = ("lo_d", "quad_i", "quad_q", "sw_low", "in_low", "sw_high", "in_high")
 
@@ -67,22 +66,13 @@ def main(argv=None):
     parser.add_argument("--period", type=float, default=20e-9, help="record length, whole LO periods")
     args = parser.parse_args(argv)
 
-    flo = args.flo
-    if flo is None:
-        if "SIGNOFF_FLO" not in os.environ:
-            parser.error("no --flo and no SIGNOFF_FLO")
-        flo = float(os.environ["SIGNOFF_FLO"])
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), args.record)
+    flo = lo_frequency(parser, args.flo)
 
-    try:
-        time, columns = read_columns(path, COLUMNS)
-        figures = measure(time, columns, flo, args.period)
-    except RecordError as error:
-        print(f"lo_chain: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    def figures():
+        time, columns = read_columns(record_path(args.record), COLUMNS)
+        return measure(time, columns, flo, args.period)
+
+    return report("lo_chain", figures)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,11 @@
 """Mixer figures: modulation index and baseband pair saturation margin over a record."""
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from proquad.record import RecordError, last_period, read_columns, tone_phasors
+from proquad.record import RecordError, last_period, read_columns, record_path, report, tone_phasors
 
 PAIRS = ("i_p", "i_n", "q_p", "q_n")
 
@@ -38,18 +37,13 @@ def main(argv=None):
                         help="wrdata file, relative to $SIGNOFF_DIR when that is set")
     parser.add_argument("--fbb", type=float, default=20e6, help="baseband frequency")
     args = parser.parse_args(argv)
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), args.record)
-
     names = [name for pair in PAIRS for name in columns_of(pair)]
-    try:
-        time, columns = read_columns(path, names)
-        figures = measure(time, columns, args.fbb)
-    except RecordError as error:
-        print(f"mixer: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+
+    def figures():
+        time, columns = read_columns(record_path(args.record), names)
+        return measure(time, columns, args.fbb)
+
+    return report("mixer", figures)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,7 @@
-"""ngspice wrdata records and coherent tone amplitudes."""
+"""ngspice wrdata records, coherent tone amplitudes and the figures printed for sign-off."""
+
+import os
+import sys
 
 import numpy as np
 
@@ -73,3 +76,29 @@ def tone_phasors(time, signal, frequencies, period):
         # referred to the start of the window
         phasors[name] = 2.0 * np.dot(samples, kernel) / RESAMPLE_POINTS
     return phasors
+
+
+def record_path(name):
+    """A record written by the deck, in $SIGNOFF_DIR when sign-off runs it."""
+    return os.path.join(os.environ.get("SIGNOFF_DIR", ""), name)
+
+
+def lo_frequency(parser, given):
+    """The LO frequency from the command line, else from the row's $SIGNOFF_FLO."""
+    if given is not None:
+        return given
+    if "SIGNOFF_FLO" not in os.environ:
+        parser.error("no --flo and no SIGNOFF_FLO")
+    return float(os.environ["SIGNOFF_FLO"])
+
+
+def report(tool, measure):
+    """Print each figure as 'name = value' for sign-off, or the reason and exit code 1."""
+    try:
+        figures = measure()
+    except RecordError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0

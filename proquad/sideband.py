@@ -2,10 +2,9 @@
 
 import argparse
 import math
-import os
 import sys
 
-from proquad.record import RecordError, read_columns, tone_phasors
+from proquad.record import RecordError, lo_frequency, read_columns, record_path, report, tone_phasors
 
 LOAD_OHM = 100.0
 COLUMNS = ("v(out_p)", "v(out_n)")
@@ -51,22 +50,8 @@ def main(argv=None):
     parser.add_argument("--fbb", type=float, default=20e6, help="baseband frequency")
     args = parser.parse_args(argv)
 
-    flo = args.flo
-    if flo is None:
-        if "SIGNOFF_FLO" not in os.environ:
-            parser.error("no --flo and no SIGNOFF_FLO")
-        flo = float(os.environ["SIGNOFF_FLO"])
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), args.record)
-
-    try:
-        time, signal = read_record(path)
-        figures = measure(time, signal, flo, args.fbb)
-    except RecordError as error:
-        print(f"sideband: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    flo = lo_frequency(parser, args.flo)
+    return report("sideband", lambda: measure(*read_record(record_path(args.record)), flo, args.fbb))
 
 
 if __name__ == "__main__":
