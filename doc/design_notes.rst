@@ -79,6 +79,11 @@ Mixer
   carries ``mult=N``, which the kit's models use to scale the mismatch to the whole area.
 - Open: at ff, 1.62 V, 85 C with high resistors and capacitors (a crossing) the block
   bench gives -10.42 dBm.
+- The modulation index is 0.659 at ff_cold against the 0.65 budget. Raising the
+  degeneration by 3% would meet it and cost about 0.3 dB of output at ss_hot, where the margin
+  is 0.45 dB. We kept the output, because CIM3 of the whole modulator at ff_cold is -36.2 dBc.
+- The quad gates load each LO side with 83 to 94 fF, well under the plan's 0.24 to 0.32 pF,
+  so the buffers' last stage has more bandwidth than budgeted.
 
 Benches
 -------

@@ -86,6 +86,6 @@ Rows named ``lo_chain.*`` and ``mixer.*`` are the project's own rows in
        at ff_cold, where the trough side carries only 35% of its bias current while the
        bleed needs about 42%.
      - high
-     - No bleed. The followers are AC-coupled (1 pF MIM to their own 0.85 vdd gate bias), and
+     - No bleed. The followers are AC-coupled (2 pF MIM to their own 0.85 vdd gate bias), and
        the coupling capacitor's bottom plate and wire are counted in the load.
      - ``mixer.sat_margin_v`` and ``mixer.mod_index`` at ff_cold, cim3 at ff_cold.

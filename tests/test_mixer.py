@@ -5,16 +5,22 @@ from proquad import mixer
 from proquad.record import RecordError
 
 FBB = 20e6
+FLO = 1.8e9
 
 
-def record(indices=(0.55, 0.55, 0.55, 0.55), margins=(0.2, 0.2, 0.2, 0.2), seed=5):
-    """Pair currents of 1.85 mA with a baseband swing and a 2 x LO ripple, and Vds - Vdsat
-    dipping to the given margin once per baseband period."""
+def record(indices=(0.55, 0.55, 0.55, 0.55), margins=(0.2, 0.2, 0.2, 0.2), usb=0.15, seed=5):
+    """Pair currents of 1.85 mA with a baseband swing and a 2 x LO ripple, Vds - Vdsat
+    dipping to the given margin once per baseband period, and an upper sideband at the
+    output with its image 30 dB down."""
     rng = np.random.default_rng(seed)
     time = np.concatenate(([30e-9], 30e-9 + np.cumsum(rng.uniform(2e-12, 6e-12, 20000))))
     time = time[time <= 80e-9]
     base = 2 * np.pi * FBB * time
-    columns = {}
+    columns = {
+        "v(out_p)": 0.65 + usb / 2 * np.cos(2 * np.pi * (FLO + FBB) * time)
+        + 0.0024 * np.cos(2 * np.pi * (FLO - FBB) * time),
+        "v(out_n)": 0.65 - usb / 2 * np.cos(2 * np.pi * (FLO + FBB) * time),
+    }
     for pair, index, margin in zip(mixer.PAIRS, indices, margins):
         columns[f"id_{pair}"] = 1.85e-3 * (1 + index * np.cos(base) + 0.05 * np.cos(2 * np.pi * 3.6e9 * time))
         columns[f"vdsat_{pair}"] = np.full_like(time, 0.12)
@@ -23,30 +29,39 @@ def record(indices=(0.55, 0.55, 0.55, 0.55), margins=(0.2, 0.2, 0.2, 0.2), seed=
 
 
 def test_known_index_and_margin():
-    figures = mixer.measure(*record(), FBB)
+    figures = mixer.measure(*record(), FLO, FBB, 0.3)
     assert figures["mod_index"] == pytest.approx(0.55, abs=0.005)
     assert figures["sat_margin_v"] == pytest.approx(0.2, abs=0.002)
+    # 0.15 V of sideband for 0.3 V of baseband
+    assert figures["conversion_gain_db"] == pytest.approx(-6.02, abs=0.02)
+
+
+def test_conversion_gain_doubles_with_the_sideband():
+    small = mixer.measure(*record(usb=0.1), FLO, FBB, 0.3)["conversion_gain_db"]
+    large = mixer.measure(*record(usb=0.2), FLO, FBB, 0.3)["conversion_gain_db"]
+    assert large - small == pytest.approx(6.02, abs=0.02)
 
 
 @pytest.mark.parametrize("indices", [(0.4, 0.6, 0.5, 0.5), (0.6, 0.4, 0.5, 0.5), (0.5, 0.5, 0.4, 0.6)])
 def test_worst_index_is_the_largest(indices):
-    assert mixer.measure(*record(indices=indices), FBB)["mod_index"] == pytest.approx(0.6, abs=0.005)
+    assert mixer.measure(*record(indices=indices), FLO, FBB, 0.3)["mod_index"] == pytest.approx(0.6, abs=0.005)
 
 
 @pytest.mark.parametrize("margins", [(0.3, -0.05, 0.2, 0.2), (-0.05, 0.3, 0.2, 0.2), (0.2, 0.2, 0.3, -0.05)])
 def test_least_margin_is_the_smallest(margins):
-    assert mixer.measure(*record(margins=margins), FBB)["sat_margin_v"] == pytest.approx(-0.05, abs=0.002)
+    assert mixer.measure(*record(margins=margins), FLO, FBB, 0.3)["sat_margin_v"] == pytest.approx(-0.05, abs=0.002)
 
 
 def test_dead_pair_fails():
     time, columns = record()
     columns["id_q_n"] = np.zeros_like(time)
     with pytest.raises(RecordError, match="no current"):
-        mixer.measure(time, columns, FBB)
+        mixer.measure(time, columns, FLO, FBB, 0.3)
 
 
 def test_record_without_pair_columns_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / "mixer.txt").write_text("time v(out_p) v(out_n)\n0 1 1\n1e-9 1 1\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FLO", "1.8e9")
     assert mixer.main([]) == 1
     assert "no column" in capsys.readouterr().err

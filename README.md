@@ -59,6 +59,13 @@ four corners, schematic, `make lo-chain` and `make mixer` at every corner).
 | mixer_mod_index | baseband pair modulation index, 1.8 GHz | 0.65 | 0.659 | ff_cold |
 | mixer_headroom | least Vds - Vdsat of the baseband pairs | 0 V | 0.010 | ss_hot, 1.8 GHz |
 
+The mixer bench also prints the conversion gain, the upper sideband at the output over the
+0.3 V baseband: -5.0 dB at tt, -6.2 dB at ss_hot, -4.6 dB at ss_cold and -4.1 dB at ff_cold at
+1.8 GHz, and -2.7 to -3.9 dB at 0.6 GHz. Its LO is a sine of 0.9 V peak differential from the
+buffers' 310 ohm, which switches the quads more softly than the buffers do, so its CIM3 at
+1.8 GHz (-32 to -37 dBc) is worse than that of the whole modulator (-36 to -45 dBc). Only the
+whole modulator's CIM3 is held to the specification.
+
 The three missed rows are on the pending list with their reasons. The skew, which is what the
 filter-input harmonic and swing budgets protect, stays under 0.3 degree everywhere.
 
