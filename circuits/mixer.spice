@@ -15,10 +15,10 @@ xbp com_p bb_p src_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=56 mult=56 ad=1.45
 xbn com_n bb_n src_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=56 mult=56 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matched
 
 * bridged degeneration
-xrd1 src_p src_n vss sky130_fd_pr__res_high_po w=4 l=7.6   ; about 720 ohm, four in parallel hold m under 0.65 at ff_cold
-xrd2 src_p src_n vss sky130_fd_pr__res_high_po w=4 l=7.6   ; parallel segment
-xrd3 src_p src_n vss sky130_fd_pr__res_high_po w=4 l=7.6   ; parallel segment
-xrd4 src_p src_n vss sky130_fd_pr__res_high_po w=4 l=7.6   ; parallel segment
+xrd1 src_p src_n vss sky130_fd_pr__res_high_po w=4 l=7.85  ; about 740 ohm, four in parallel hold m under 0.65 at ff_cold
+xrd2 src_p src_n vss sky130_fd_pr__res_high_po w=4 l=7.85  ; parallel segment
+xrd3 src_p src_n vss sky130_fd_pr__res_high_po w=4 l=7.85  ; parallel segment
+xrd4 src_p src_n vss sky130_fd_pr__res_high_po w=4 l=7.85  ; parallel segment
 
 * quad gate coupling and bias
 xccp lo_p gate_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22          ; 1 pF, over 90% of the LO reaches the gates

@@ -30,7 +30,8 @@ Output power at ss_hot (ssb_output, target -8 dBm against the -10 dBm limit)
    The first integration gave -10.16 dBm at 1.8 GHz at ss_hot (sideband bench). The
    follower coupling lost 12% into the follower gate with 1 pF, and the follower passed
    0.61 of its gate swing into 50 ohm a side. A 2 pF coupling capacitor and 300 um followers
-   at 6.5 mA gave -9.55 dBm. The limit is met, the plan's -8 dBm target is not. The mixer
+   at 6.5 mA gave -9.55 dBm, and -9.71 dBm after the mixer's degeneration was raised (below).
+   The limit is met, the plan's -8 dBm target is not. The mixer
    block bench shows the quads in triode at the LO crossing at 1.62 V when the load drop
    is raised, so the load is 138 ohm (0.6 V of drop at ss_hot), not the plan's 0.6 to 0.7 V
    at every corner.
@@ -79,9 +80,10 @@ Mixer
   carries ``mult=N``, which the kit's models use to scale the mismatch to the whole area.
 - Open: at ff, 1.62 V, 85 C with high resistors and capacitors (a crossing) the block
   bench gives -10.42 dBm.
-- The modulation index is 0.659 at ff_cold against the 0.65 budget. Raising the
-  degeneration by 3% would meet it and cost about 0.3 dB of output at ss_hot, where the margin
-  is 0.45 dB. We kept the output, because CIM3 of the whole modulator at ff_cold is -36.2 dBc.
+- The modulation index was 0.659 at ff_cold against the 0.65 budget (mixer bench). The
+  degeneration segments went from l = 7.6 to 7.85 um (about 3% more resistance). That gave
+  0.647 at ff_cold, CIM3 of the whole modulator at ff_cold moved from -36.2 to -36.4 dBc, and
+  the output at ss_hot fell from -9.55 to -9.71 dBm (sideband bench at 1.8 GHz).
 - The quad gates load each LO side with 83 to 94 fF, well under the plan's 0.24 to 0.32 pF,
   so the buffers' last stage has more bandwidth than budgeted.
 

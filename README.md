@@ -24,30 +24,26 @@ ibias ─ bias ─ every tail current, the filter common mode (vcm), the quad ga
 ## Results
 
 All figures come from the schematic (every block as transistors, with estimated wire loads),
-run with `signoff sim signoff/proquad.toml BENCH --samples 0` over the four corners, and with
-`signoff sim signoff/proquad.toml sideband --corner tt` for the 16 mismatch samples. Where a row
-covers several LOs, the worst is given. Nothing here comes from an extracted layout or from the
-model, which are not built yet.
+in one run of `signoff run signoff/proquad.toml`: the four corners, and the 16 mismatch samples
+at tt. Where a row covers several LOs, the worst is given. Nothing here comes from an extracted
+layout or from the model, which are not built yet.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| IRR at 0.6, 1.0, 1.1, 1.8 GHz | -30 dBc | -46.8 | -46.0 | -46.8 | -45.5 |
+| IRR at 0.6, 1.0, 1.1, 1.8 GHz | -30 dBc | -46.8 | -46.0 | -46.8 | -45.3 |
 | IRR, worst of 16 mismatch samples at 0.6 and 1.8 GHz | -30 dBc | -41.6 | | | |
-| LO leakage, worst of the same samples, no trim | -28 dBc | -39.9 | | | |
-| CIM3 at LO - 3 fbb | -35 dBc | -38.0 | -43.4 | -45.1 | -36.2 |
-| upper sideband at 1.8 GHz into 100 ohm | -10 dBm | -7.9 | -9.6 | -7.6 | -7.1 |
-| upper sideband, worst of the four LOs | -10 dBm | -7.9 | -9.6 | -7.6 | -7.1 |
-| power | 80 mW at tt | 73.3 | 64.6 | 64.0 | 82.2 |
+| LO leakage, worst of the same samples, no trim | -28 dBc | -39.7 | | | |
+| CIM3 at LO - 3 fbb | -35 dBc | -38.2 | -43.6 | -45.3 | -36.4 |
+| upper sideband, worst of the four LOs (at 1.8 GHz) | -10 dBm | -8.1 | -9.7 | -7.8 | -7.3 |
+| power | 80 mW at tt | 73.3 | | | |
 | model IRR against the transistors | 2 dB | not built | | | |
 
 The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C) and ss_cold (1.62 V, -40 C) with
 resistors and capacitors high, and ff_cold (1.98 V, -40 C) with them low. The stretch row (IRR
-at most -35 dBc at every corner) is met at every LO and corner on the schematic. Power is held
-to its limit at tt only. The output at ss_hot meets the limit with 0.45 dB to spare and misses
-the plan's -8 dBm target.
+at most -35 dBc at every corner) is met at every LO and corner. The output at ss_hot meets the
+limit with 0.29 dB to spare and misses the plan's -8 dBm target.
 
-The block benches carry the project's own rows, taken from the plan's budgets (worst of the
-four corners, schematic, `make lo-chain` and `make mixer` at every corner).
+The block benches carry the project's own rows, taken from the plan's budgets (same run).
 
 | row | bench figure | budget | worst | where |
 |---|---|---|---|---|
@@ -56,18 +52,18 @@ four corners, schematic, `make lo-chain` and `make mixer` at every corner).
 | lo_filter_swing | LO at the filter input, 1.8 GHz | 0.5 V | 0.14 | ff_cold |
 | lo_quad_swing | LO at the quad gates, 1.8 GHz | 0.6 V | 0.74 | ff_cold |
 | lo_switch_drop | input switch drop at the crest over the filter input | 14 % | 12.7 | ss_hot, 1.8 GHz |
-| mixer_mod_index | baseband pair modulation index, 1.8 GHz | 0.65 | 0.659 | ff_cold |
+| mixer_mod_index | baseband pair modulation index, 1.8 GHz | 0.65 | 0.647 | ff_cold |
 | mixer_headroom | least Vds - Vdsat of the baseband pairs | 0 V | 0.010 | ss_hot, 1.8 GHz |
 
+The two missed rows are on the pending list with their reasons. The skew, which is what the
+filter-input harmonic and swing budgets protect, stays under 0.3 degree everywhere.
+
 The mixer bench also prints the conversion gain, the upper sideband at the output over the
-0.3 V baseband: -5.0 dB at tt, -6.2 dB at ss_hot, -4.6 dB at ss_cold and -4.1 dB at ff_cold at
-1.8 GHz, and -2.7 to -3.9 dB at 0.6 GHz. Its LO is a sine of 0.9 V peak differential from the
+0.3 V baseband: -5.2 dB at tt, -6.3 dB at ss_hot, -4.8 dB at ss_cold and -4.3 dB at ff_cold at
+1.8 GHz, and -2.9 to -4.1 dB at 0.6 GHz. Its LO is a sine of 0.9 V peak differential from the
 buffers' 310 ohm, which switches the quads more softly than the buffers do, so its CIM3 at
 1.8 GHz (-32 to -37 dBc) is worse than that of the whole modulator (-36 to -45 dBc). Only the
 whole modulator's CIM3 is held to the specification.
-
-The three missed rows are on the pending list with their reasons. The skew, which is what the
-filter-input harmonic and swing budgets protect, stays under 0.3 degree everywhere.
 
 ## Pins
 
