@@ -36,6 +36,13 @@ Output power at ss_hot (ssb_output, target -8 dBm against the -10 dBm limit)
    is raised, so the load is 138 ohm (0.6 V of drop at ss_hot), not the plan's 0.6 to 0.7 V
    at every corner.
 
+Third harmonic at the filter input (``lo_chain.h3_filter_dbc``, -46 dBc at 0.6 and 1.05 GHz)
+   In ``signoff run`` the LO chain bench gives -44.8 dBc at ss_hot and -45.1 dBc at ss_cold
+   at 1.05 GHz, with the source's own -50 dBc third harmonic applied at its worst phase. The
+   balun's own third harmonic at ss_hot is -48.7 dBc in its block bench, short of the -55 dBc
+   it would need for the sum to hold -46 dBc. The skew this line protects stays under 0.3
+   degree at every corner. No attempt on this row has been made yet, and it is listed.
+
 LO balun
 --------
 

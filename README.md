@@ -89,20 +89,22 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, on nfet_01v8, pf
 res_high_po and cap_mim_m3_1 only, with junction areas on every MOSFET and estimated wire loads
 marked as such.
 
-| block | ports | current at tt |
+| block | ports | nominal current |
 |---|---|---|
-| `lo_balun` | vdd vss lo_in lo_p lo_n nbias | 7.8 mA |
+| `lo_balun` | vdd vss lo_in lo_p lo_n nbias | 7.84 mA (392 units) |
 | `qgen` | vss lo_p lo_n sel_lo sel_hi li_p li_n lq_p lq_n vcm | none |
-| `lo_buffer` (I and Q) | vdd vss in_p in_n out_p out_n nbias | 6.0 mA each |
-| `mixer` (I and Q) | vss lo_p lo_n bb_p bb_n if_p if_n nbias qbias | 3.7 mA each |
-| `out_buffer` | vdd vss if_p if_n out_p out_n nbias | 13 mA |
-| `bias` | vdd vss ibias band nbias sel_lo sel_hi vcm qbias | 0.35 mA |
+| `lo_buffer` (I and Q) | vdd vss in_p in_n out_p out_n nbias | 6.0 mA each (300 units) |
+| `mixer` (I and Q) | vss lo_p lo_n bb_p bb_n if_p if_n nbias qbias | 4.0 mA each (200 units) |
+| `out_buffer` | vdd vss if_p if_n out_p out_n nbias | 13 mA (650 units) |
+| `bias` | vdd vss ibias band nbias sel_lo sel_hi vcm qbias | 0.3 mA (reference and two dividers at 1.8 V) |
 | `proquad` | vdd vss lo_in bb_ip bb_in bb_qp bb_qn band out_p out_n ibias | instances only |
 
 Two port lists differ from the plan. `qgen` and `mixer` have no vdd, because none of their
 devices uses it. `qgen` takes the two switch gate drives `sel_lo` and `sel_hi` in place of
-`band`, because the bias block's two static inverters make both levels from the pin. Every current sink is a whole number
-of 20 uA units (nfet_01v8, W = 4 um, L = 0.5 um) mirrored from the 100 uA at `ibias`.
+`band`, because the bias block's two static inverters make both levels from the pin. The nominal currents are design values,
+not measurements: they add up to 41 mA, and the sign-off run draws 40.7 mA at tt (73.3 mW),
+because the sinks sit at less drain voltage than the reference. Every current sink is a whole
+number of 20 uA units (nfet_01v8, W = 4 um, L = 0.5 um) mirrored from the 100 uA at `ibias`.
 
 ## Set-up
 
