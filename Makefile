@@ -3,7 +3,7 @@
 CONFIG := signoff/proquad.toml
 PYTHON := python3
 
-.PHONY: all test sideband lo-chain mixer harmonic signoff ci clean
+.PHONY: all test sideband lo-chain mixer harmonic crossings layout layout-png signoff ci clean
 
 all: test sideband
 
@@ -21,6 +21,19 @@ mixer:
 
 harmonic:
 	$(PYTHON) -m proquad.harmonic
+
+crossings: layout
+	$(PYTHON) -m proquad.crossings
+
+# A Tcl error leaves Magic at its prompt, so stdin is closed and the GDS checked.
+layout:
+	rm -f build/gds/qgen.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/qgen.tcl </dev/null >/dev/null
+	test -s build/gds/qgen.gds
+
+# $PYTHON_EXE is the interpreter with KLayout's module
+layout-png: layout
+	$(PYTHON_EXE) layout/qgen_png.py
 
 signoff:
 	signoff run $(CONFIG)

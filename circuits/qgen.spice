@@ -2,14 +2,16 @@
 * The first stage of each filter is driven in the RC-CR connection (lo_p and lo_n on
 * opposite inputs, the other two inputs tied together at the common mode), so a clean
 * sine leaves it at exactly 90 degrees at every RC corner and only amplitude error remains.
+* Capacitors are built from the units drawn in layout/qgen.tcl. The drawn filter capacitors
+* extract 4.6 to 4.9% above the model, so the units are that much smaller than the poles ask.
 
 .subckt qgen vss lo_p lo_n sel_lo sel_hi li_p li_n lq_p lq_n vcm
 
-* low band, 0.6 to 1.05 GHz, 500 ohm, 0.61 and 0.28 pF
-xlow vss lo_p lo_n sel_lo li_p lq_p li_n lq_n vcm qgen_band rseg=3.13 side1=17.5 side2=11.75
+* low band, 0.6 to 1.05 GHz, 500 ohm, 0.62 and 0.28 pF extracted
+xlow vss lo_p lo_n sel_lo li_p lq_p li_n lq_n vcm qgen_band rseg=3.13 side1=12 side2=7.98
 
-* high band, 1.05 to 1.8 GHz, 400 ohm, 0.44 and 0.20 pF
-xhigh vss lo_p lo_n sel_hi li_p lq_p li_n lq_n vcm qgen_band rseg=2.27 side1=14.9 side2=10.0
+* high band, 1.05 to 1.8 GHz, 400 ohm, 0.44 and 0.20 pF extracted
+xhigh vss lo_p lo_n sel_hi li_p lq_p li_n lq_n vcm qgen_band rseg=2.27 side1=10.16 side2=6.74
 
 * output bias, so the shared outputs never float
 xrop li_p vcm vss sky130_fd_pr__res_high_po w=0.35 l=20   ; 20 kohm, light on the filter
@@ -18,27 +20,21 @@ xrqp lq_p vcm vss sky130_fd_pr__res_high_po w=0.35 l=20   ; matched
 xrqn lq_n vcm vss sky130_fd_pr__res_high_po w=0.35 l=20   ; matched
 
 * common mode bypass
-xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40        ; 3.2 pF, CM return of both filters
-
-* estimated wire loads
-cwlp lo_p vss 30f   ; estimated wire load, balun to both filters
-cwln lo_n vss 30f   ; estimated wire load, balun to both filters
-cwip li_p vss 20f   ; estimated wire load, filters to I buffer
-cwin li_n vss 20f   ; estimated wire load, filters to I buffer
-cwqp lq_p vss 20f   ; estimated wire load, filters to Q buffer
-cwqn lq_n vss 20f   ; estimated wire load, filters to Q buffer
+xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4 mult=4   ; 3.2 pF, CM return of both filters
 .ends qgen
 
 
-* One band, sized by its resistor segment length and capacitor sides.
+* One band, sized by its resistor segment length and capacitor unit sides.
 * Phase order of the outputs: o0 (I+), o90 (Q+), o180 (I-), o270 (Q-).
 * Each stage output n takes a resistor from input n and a capacitor from input n-1,
 * so the sequence with Q leading I passes.
-.subckt qgen_band vss lo_p lo_n sel o0 o90 o180 o270 vcm rseg=3.13 side1=17.5 side2=11.75
+* Every capacitor has its top plate (first terminal) on the driving side, so the bottom
+* plate's substrate capacitance lands alike on the four phases.
+.subckt qgen_band vss lo_p lo_n sel o0 o90 o180 o270 vcm rseg=3.13 side1=12 side2=7.98
 
 * coupling into the low common mode
-xccp lo_p s0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32          ; 2 pF, small against the filter input at 0.6 GHz
-xccn lo_n s180 sky130_fd_pr__cap_mim_m3_1 w=32 l=32        ; matched
+xccp lo_p s0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 mult=2     ; 2 pF, small against the filter input at 0.6 GHz
+xccn lo_n s180 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 mult=2   ; matched
 xrbp s0 vcm vss sky130_fd_pr__res_high_po w=0.35 l=20      ; 20 kohm bias of the switch node
 xrbn s180 vcm vss sky130_fd_pr__res_high_po w=0.35 l=20    ; matched
 
@@ -57,10 +53,10 @@ xr1a2 a180 b180 vss sky130_fd_pr__res_high_po w=1.41 l={rseg} ; matched segment
 xr1b2 a180 b180 vss sky130_fd_pr__res_high_po w=1.41 l={rseg} ; matched segment
 xr1a3 vcm b270 vss sky130_fd_pr__res_high_po w=1.41 l={rseg} ; matched segment
 xr1b3 vcm b270 vss sky130_fd_pr__res_high_po w=1.41 l={rseg} ; matched segment
-xc10 vcm b0 sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}       ; stage 1 capacitor, from the grounded 270 input
-xc11 a0 b90 sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}       ; matched
-xc12 vcm b180 sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}     ; matched
-xc13 a180 b270 sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}    ; matched
+xc10 vcm b0 sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1} m=2 mult=2     ; stage 1 capacitor, from the grounded 270 input
+xc11 a0 b90 sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1} m=2 mult=2     ; matched
+xc12 vcm b180 sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1} m=2 mult=2   ; matched
+xc13 a180 b270 sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1} m=2 mult=2  ; matched
 
 * stage 2, pole at 1.45 of the band centre
 xr2a0 b0 c0 vss sky130_fd_pr__res_high_po w=1.41 l={rseg}     ; matched segment
@@ -71,10 +67,10 @@ xr2a2 b180 c180 vss sky130_fd_pr__res_high_po w=1.41 l={rseg} ; matched segment
 xr2b2 b180 c180 vss sky130_fd_pr__res_high_po w=1.41 l={rseg} ; matched segment
 xr2a3 b270 c270 vss sky130_fd_pr__res_high_po w=1.41 l={rseg} ; matched segment
 xr2b3 b270 c270 vss sky130_fd_pr__res_high_po w=1.41 l={rseg} ; matched segment
-xc20 b270 c0 sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}    ; stage 2 capacitor
-xc21 b0 c90 sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}     ; matched
-xc22 b90 c180 sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}   ; matched
-xc23 b180 c270 sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}  ; matched
+xc20 b270 c0 sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2} m=2 mult=2    ; stage 2 capacitor
+xc21 b0 c90 sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2} m=2 mult=2     ; matched
+xc22 b90 c180 sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2} m=2 mult=2   ; matched
+xc23 b180 c270 sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2} m=2 mult=2  ; matched
 
 * output switches, in series with the buffer input only
 xso0 c0 go0 o0 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58       ; 20 um, about 90 ohm into 80 fF
@@ -85,10 +81,4 @@ xrgo0 sel go0 vss sky130_fd_pr__res_high_po w=0.35 l=10    ; 10 kohm gate resist
 xrgo1 sel go1 vss sky130_fd_pr__res_high_po w=0.35 l=10    ; matched
 xrgo2 sel go2 vss sky130_fd_pr__res_high_po w=0.35 l=10    ; matched
 xrgo3 sel go3 vss sky130_fd_pr__res_high_po w=0.35 l=10    ; matched
-
-* estimated wire loads
-cwb0 b0 vss 10f     ; estimated wire load, stage 1 to stage 2
-cwb1 b90 vss 10f    ; estimated wire load, stage 1 to stage 2
-cwb2 b180 vss 10f   ; estimated wire load, stage 1 to stage 2
-cwb3 b270 vss 10f   ; estimated wire load, stage 1 to stage 2
 .ends qgen_band

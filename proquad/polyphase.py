@@ -11,32 +11,52 @@ HEAD_EXTRA_UM = 0.156
 SHEET_OHM = 325.0
 LENGTH_EXTRA_UM = 0.247
 MIM_F_PER_UM2 = 2e-15
+MIM_GROWTH_UM = 0.15
 SEGMENT_WIDTH_UM = 1.41
 SEGMENTS = 2
 
 BAND_EDGE_HZ = 1.05e9
+
+# Magic's extraction adds this much capacitance between the plates of a drawn MIM unit
+# (4.6 to 4.9% on the qgen units), and the benches simulate the extraction.
+DRAWN_PLATE_EXTRA = 0.047
 
 
 def segment_ohm(width_um, length_um):
     return HEAD_OHM_UM / (width_um + HEAD_EXTRA_UM) + SHEET_OHM * (length_um + LENGTH_EXTRA_UM) / width_um
 
 
+def drawn_farad(side_um, units):
+    """Extracted capacitance of a stage capacitor built from square MIM units."""
+    return units * MIM_F_PER_UM2 * (side_um + MIM_GROWTH_UM) ** 2 * (1 + DRAWN_PLATE_EXTRA)
+
+
 def band_values(netlist_path):
     """Filter resistor and the two stage capacitors of each band, read from qgen."""
     with open(netlist_path) as handle:
         text = handle.read()
-    values = {}
+    params = {}
     for band, name in (("low", "xlow"), ("high", "xhigh")):
         match = re.search(rf"^{name}\s.*qgen_band\s+(.*)$", text, re.MULTILINE)
         if not match:
             raise ValueError(f"{netlist_path}: no {name} instance of qgen_band")
-        params = dict(re.findall(r"(\w+)=([0-9.eE+-]+)", match.group(1)))
+        params[band] = dict(re.findall(r"(\w+)=([0-9.eE+-]+)", match.group(1)))
+
+    units = {}
+    for stage, name in ((1, "xc10"), (2, "xc20")):
+        match = re.search(rf"^{name}\s.*\sm=(\d+)", text, re.MULTILINE)
+        if not match:
+            raise ValueError(f"{netlist_path}: no unit count on {name} of qgen_band")
+        units[stage] = int(match.group(1))
+
+    values = {}
+    for band, band_params in params.items():
         try:
-            resistor = segment_ohm(SEGMENT_WIDTH_UM, float(params["rseg"])) / SEGMENTS
-            first = MIM_F_PER_UM2 * float(params["side1"]) ** 2
-            second = MIM_F_PER_UM2 * float(params["side2"]) ** 2
+            resistor = segment_ohm(SEGMENT_WIDTH_UM, float(band_params["rseg"])) / SEGMENTS
+            first = drawn_farad(float(band_params["side1"]), units[1])
+            second = drawn_farad(float(band_params["side2"]), units[2])
         except KeyError as error:
-            raise ValueError(f"{netlist_path}: {name} has no parameter {error}") from error
+            raise ValueError(f"{netlist_path}: {band} band has no parameter {error}") from error
         values[band] = (resistor, first, second)
     return values
 
