@@ -1,32 +1,36 @@
 proquad mixer testbench
-* I and Q mixers on the shared load and output buffer, sine LO from the buffer's
-* output resistance, quadrature baseband from 50 ohm. 30 ns settling, one 50 ns record.
+* Both LO buffers, both mixers on the shared load and the output buffer. The buffers are
+* driven at the weakest level the filter delivers, Q at 0.67 dB above I, so the quad gates
+* see the LO that the chain delivers at this corner and its compression shows as I/Q balance.
+* 30 ns settling, then one 50 ns record.
 .include ../circuits/proquad.spice
 
 .param flo=1.8e9
 .param fbb=20e6
 .param bb_cm=1.13
 .param bb_peak=0.15
-.param lo_peak=0.45
+.param lo_weak=0.035
+.param lo_step_db=0.67
 
-* supply, bias reference and quad gate bias as the bias block makes them
+* supply and bias as the bias block makes them
 vdd vdd 0 {vdd}
 ibias vdd ibias 100u
 ribias vdd ibias 1meg
 vband band 0 0
-xbias vdd 0 ibias band nbias sel_lo sel_hi vcm qbias bias
+xbias vdd 0 ibias band nbias ngm nswing nmix sel_lo sel_hi vcm qbias bias
 
-* LO from the buffers' last stage, Q leading I by 90 degrees, 310 ohm a side
+* LO at the filter outputs: four phases at the filter common mode from the filter's
+* output resistance (two 1 kohm segments and the output switch), Q leading I by 90 degrees.
 * Q starts three quarters of a period late, at its mean, so no coupling capacitor
 * is charged to a crest by the operating point.
-vlip lip_gen 0 sin(0 {lo_peak} {flo})
-vlin lin_gen 0 sin(0 {-lo_peak} {flo})
-vlqp lqp_gen 0 sin(0 {lo_peak} {flo} {0.75/flo})
-vlqn lqn_gen 0 sin(0 {-lo_peak} {flo} {0.75/flo})
-xrlip lip_gen lo_ip 0 sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrlin lin_gen lo_in 0 sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrlqp lqp_gen lo_qp 0 sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrlqn lqn_gen lo_qn 0 sky130_fd_pr__res_high_po w=2.85 l=2.3
+vlip lip_gen 0 sin(0.15 {lo_weak/2} {flo})
+vlin lin_gen 0 sin(0.15 {-lo_weak/2} {flo})
+vlqp lqp_gen 0 sin(0.15 {lo_weak/2*pwr(10, lo_step_db/20)} {flo} {0.75/flo})
+vlqn lqn_gen 0 sin(0.15 {-lo_weak/2*pwr(10, lo_step_db/20)} {flo} {0.75/flo})
+xrlip lip_gen li_p 0 sky130_fd_pr__res_high_po w=1.41 l=3.13 m=2 mult=2
+xrlin lin_gen li_n 0 sky130_fd_pr__res_high_po w=1.41 l=3.13 m=2 mult=2
+xrlqp lqp_gen lq_p 0 sky130_fd_pr__res_high_po w=1.41 l=3.13 m=2 mult=2
+xrlqn lqn_gen lq_n 0 sky130_fd_pr__res_high_po w=1.41 l=3.13 m=2 mult=2
 
 * baseband: I leads Q by 90 degrees, 300 mV peak differential each, 50 ohm a side
 vbip bip_gen 0 sin({bb_cm} {bb_peak} {fbb} 0 0 90)
@@ -38,8 +42,10 @@ rbin bin_gen bb_in 50
 rbqp bqp_gen bb_qp 50
 rbqn bqn_gen bb_qn 50
 
-xmixi 0 lo_ip lo_in bb_ip bb_in if_p if_n nbias qbias mixer
-xmixq 0 lo_qp lo_qn bb_qp bb_qn if_p if_n nbias qbias mixer
+xbufi vdd 0 li_p li_n bi_p bi_n ngm nswing lo_buffer
+xbufq vdd 0 lq_p lq_n bq_p bq_n ngm nswing lo_buffer
+xmixi 0 bi_p bi_n bb_ip bb_in if_p if_n nmix qbias mixer
+xmixq 0 bq_p bq_n bb_qp bb_qn if_p if_n nmix qbias mixer
 xout vdd 0 if_p if_n out_p out_n nbias out_buffer
 
 * PA driver input
@@ -48,30 +54,56 @@ cloadp out_p 0 0.3p
 cloadn out_n 0 0.3p
 
 .save v(out_p) v(out_n)
++ v(xmixi.gate_p) v(xmixi.gate_n) v(xmixq.gate_p) v(xmixq.gate_n)
 + @m.xmixi.xbp.msky130_fd_pr__nfet_01v8[id] @m.xmixi.xbn.msky130_fd_pr__nfet_01v8[id]
 + @m.xmixq.xbp.msky130_fd_pr__nfet_01v8[id] @m.xmixq.xbn.msky130_fd_pr__nfet_01v8[id]
 + @m.xmixi.xbp.msky130_fd_pr__nfet_01v8[vds] @m.xmixi.xbn.msky130_fd_pr__nfet_01v8[vds]
 + @m.xmixq.xbp.msky130_fd_pr__nfet_01v8[vds] @m.xmixq.xbn.msky130_fd_pr__nfet_01v8[vds]
 + @m.xmixi.xbp.msky130_fd_pr__nfet_01v8[vdsat] @m.xmixi.xbn.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xmixq.xbp.msky130_fd_pr__nfet_01v8[vdsat] @m.xmixq.xbn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xmixi.xq1.msky130_fd_pr__nfet_01v8[vds] @m.xmixi.xq2.msky130_fd_pr__nfet_01v8[vds]
++ @m.xmixi.xq3.msky130_fd_pr__nfet_01v8[vds] @m.xmixi.xq4.msky130_fd_pr__nfet_01v8[vds]
++ @m.xmixq.xq1.msky130_fd_pr__nfet_01v8[vds] @m.xmixq.xq2.msky130_fd_pr__nfet_01v8[vds]
++ @m.xmixq.xq3.msky130_fd_pr__nfet_01v8[vds] @m.xmixq.xq4.msky130_fd_pr__nfet_01v8[vds]
++ @m.xmixi.xq1.msky130_fd_pr__nfet_01v8[vdsat] @m.xmixi.xq2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xmixi.xq3.msky130_fd_pr__nfet_01v8[vdsat] @m.xmixi.xq4.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xmixq.xq1.msky130_fd_pr__nfet_01v8[vdsat] @m.xmixq.xq2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xmixq.xq3.msky130_fd_pr__nfet_01v8[vdsat] @m.xmixq.xq4.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xmixi.xsp.msky130_fd_pr__nfet_01v8[vds] @m.xmixi.xsn.msky130_fd_pr__nfet_01v8[vds]
++ @m.xmixq.xsp.msky130_fd_pr__nfet_01v8[vds] @m.xmixq.xsn.msky130_fd_pr__nfet_01v8[vds]
++ @m.xmixi.xsp.msky130_fd_pr__nfet_01v8[vdsat] @m.xmixi.xsn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xmixq.xsp.msky130_fd_pr__nfet_01v8[vdsat] @m.xmixq.xsn.msky130_fd_pr__nfet_01v8[vdsat]
 
 * The analysis runs from the control block alone, because a .tran card would run it twice.
+* Device vectors are renamed into plain columns for the record.
 .control
 set wr_singlescale
 set wr_vecnames
 tran 2p 80n 30n 4p
+let gate_i = v(xmixi.gate_p) - v(xmixi.gate_n)
+let gate_q = v(xmixq.gate_p) - v(xmixq.gate_n)
 let id_i_p = @m.xmixi.xbp.msky130_fd_pr__nfet_01v8[id]
 let id_i_n = @m.xmixi.xbn.msky130_fd_pr__nfet_01v8[id]
 let id_q_p = @m.xmixq.xbp.msky130_fd_pr__nfet_01v8[id]
 let id_q_n = @m.xmixq.xbn.msky130_fd_pr__nfet_01v8[id]
-let vds_i_p = @m.xmixi.xbp.msky130_fd_pr__nfet_01v8[vds]
-let vds_i_n = @m.xmixi.xbn.msky130_fd_pr__nfet_01v8[vds]
-let vds_q_p = @m.xmixq.xbp.msky130_fd_pr__nfet_01v8[vds]
-let vds_q_n = @m.xmixq.xbn.msky130_fd_pr__nfet_01v8[vds]
-let vdsat_i_p = @m.xmixi.xbp.msky130_fd_pr__nfet_01v8[vdsat]
-let vdsat_i_n = @m.xmixi.xbn.msky130_fd_pr__nfet_01v8[vdsat]
-let vdsat_q_p = @m.xmixq.xbp.msky130_fd_pr__nfet_01v8[vdsat]
-let vdsat_q_n = @m.xmixq.xbn.msky130_fd_pr__nfet_01v8[vdsat]
-wrdata mixer.txt v(out_p) v(out_n) id_i_p id_i_n id_q_p id_q_n vds_i_p vds_i_n vds_q_p vds_q_n vdsat_i_p vdsat_i_n vdsat_q_p vdsat_q_n
+let pair_i_p = @m.xmixi.xbp.msky130_fd_pr__nfet_01v8[vds] - @m.xmixi.xbp.msky130_fd_pr__nfet_01v8[vdsat]
+let pair_i_n = @m.xmixi.xbn.msky130_fd_pr__nfet_01v8[vds] - @m.xmixi.xbn.msky130_fd_pr__nfet_01v8[vdsat]
+let pair_q_p = @m.xmixq.xbp.msky130_fd_pr__nfet_01v8[vds] - @m.xmixq.xbp.msky130_fd_pr__nfet_01v8[vdsat]
+let pair_q_n = @m.xmixq.xbn.msky130_fd_pr__nfet_01v8[vds] - @m.xmixq.xbn.msky130_fd_pr__nfet_01v8[vdsat]
+let quad_i_1 = @m.xmixi.xq1.msky130_fd_pr__nfet_01v8[vds] - @m.xmixi.xq1.msky130_fd_pr__nfet_01v8[vdsat]
+let quad_i_2 = @m.xmixi.xq2.msky130_fd_pr__nfet_01v8[vds] - @m.xmixi.xq2.msky130_fd_pr__nfet_01v8[vdsat]
+let quad_i_3 = @m.xmixi.xq3.msky130_fd_pr__nfet_01v8[vds] - @m.xmixi.xq3.msky130_fd_pr__nfet_01v8[vdsat]
+let quad_i_4 = @m.xmixi.xq4.msky130_fd_pr__nfet_01v8[vds] - @m.xmixi.xq4.msky130_fd_pr__nfet_01v8[vdsat]
+let quad_q_1 = @m.xmixq.xq1.msky130_fd_pr__nfet_01v8[vds] - @m.xmixq.xq1.msky130_fd_pr__nfet_01v8[vdsat]
+let quad_q_2 = @m.xmixq.xq2.msky130_fd_pr__nfet_01v8[vds] - @m.xmixq.xq2.msky130_fd_pr__nfet_01v8[vdsat]
+let quad_q_3 = @m.xmixq.xq3.msky130_fd_pr__nfet_01v8[vds] - @m.xmixq.xq3.msky130_fd_pr__nfet_01v8[vdsat]
+let quad_q_4 = @m.xmixq.xq4.msky130_fd_pr__nfet_01v8[vds] - @m.xmixq.xq4.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_i_p = @m.xmixi.xsp.msky130_fd_pr__nfet_01v8[vds] - @m.xmixi.xsp.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_i_n = @m.xmixi.xsn.msky130_fd_pr__nfet_01v8[vds] - @m.xmixi.xsn.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_q_p = @m.xmixq.xsp.msky130_fd_pr__nfet_01v8[vds] - @m.xmixq.xsp.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_q_n = @m.xmixq.xsn.msky130_fd_pr__nfet_01v8[vds] - @m.xmixq.xsn.msky130_fd_pr__nfet_01v8[vdsat]
+wrdata mixer.txt v(out_p) v(out_n) gate_i gate_q id_i_p id_i_n id_q_p id_q_n
++ pair_i_p pair_i_n pair_q_p pair_q_n quad_i_1 quad_i_2 quad_i_3 quad_i_4
++ quad_q_1 quad_q_2 quad_q_3 quad_q_4 sink_i_p sink_i_n sink_q_p sink_q_n
 .endc
 .end

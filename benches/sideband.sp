@@ -43,6 +43,7 @@ cloadp out_p 0 0.3p
 cloadn out_n 0 0.3p
 
 .save v(out_p) v(out_n) i(vdd)
++ @m.xdut.xbias.xgm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xsws.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmxs.msky130_fd_pr__pfet_01v8[id]
 .csparam supply_volts={vdd}
 
 * The analysis runs from the control block alone, because a .tran card would run it twice.
@@ -50,6 +51,14 @@ cloadn out_n 0 0.3p
 set wr_singlescale
 set wr_vecnames
 tran 2p 80n 30n 4p
+* reference currents at the start of the record
+meas tran ref_gm_a find @m.xdut.xbias.xgm1.msky130_fd_pr__nfet_01v8[id] at=30.1n
+meas tran ref_swing_a find @m.xdut.xbias.xsws.msky130_fd_pr__pfet_01v8[id] at=30.1n
+meas tran ref_mix_a find @m.xdut.xbias.xmxs.msky130_fd_pr__pfet_01v8[id] at=30.1n
+let ref_gm_ua = ref_gm_a*1e6
+let ref_swing_ua = ref_swing_a*1e6
+let ref_mix_ua = ref_mix_a*1e6
+print ref_gm_ua ref_swing_ua ref_mix_ua
 meas tran supply_a avg i(vdd) from=30n to=80n
 let power_mw = -supply_a*supply_volts*1000
 print power_mw

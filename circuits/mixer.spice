@@ -1,8 +1,8 @@
 * proquad Gilbert up-conversion mixer
-.subckt mixer vss lo_p lo_n bb_p bb_n if_p if_n nbias qbias
+.subckt mixer vss lo_p lo_n bb_p bb_n if_p if_n nmix qbias
 
 * sink bias filter
-xrnb nbias sink_gate vss sky130_fd_pr__res_high_po w=0.35 l=20   ; about 21 kohm, keeps LO and baseband off the shared bias line
+xrnb nmix sink_gate vss sky130_fd_pr__res_high_po w=0.35 l=20   ; about 21 kohm, keeps LO and baseband off the shared bias line
 xcnb sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20          ; 0.8 pF, pole near 2 MHz with the sink gates
 
 * baseband sinks, 100 units of 20 uA a side

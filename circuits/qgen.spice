@@ -8,10 +8,10 @@
 .subckt qgen vss lo_p lo_n sel_lo sel_hi li_p li_n lq_p lq_n vcm
 
 * low band, 0.6 to 1.05 GHz, 500 ohm, 0.62 and 0.28 pF extracted
-xlow vss lo_p lo_n sel_lo li_p lq_p li_n lq_n vcm qgen_band rseg=3.13 side1=12 side2=7.98
+xlow vss lo_p lo_n sel_lo li_p lq_p li_n lq_n vcm switch_low filter_low qgen_band rseg=3.13 side1=12 side2=7.98
 
 * high band, 1.05 to 1.8 GHz, 400 ohm, 0.44 and 0.20 pF extracted
-xhigh vss lo_p lo_n sel_hi li_p lq_p li_n lq_n vcm qgen_band rseg=2.27 side1=10.16 side2=6.74
+xhigh vss lo_p lo_n sel_hi li_p lq_p li_n lq_n vcm switch_high filter_high qgen_band rseg=2.27 side1=10.16 side2=6.74
 
 * output bias, so the shared outputs never float
 xrop li_p vcm vss sky130_fd_pr__res_high_po w=0.35 l=20   ; 20 kohm, light on the filter
@@ -30,7 +30,9 @@ xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4 mult=4   ; 3.2 pF, CM ret
 * so the sequence with Q leading I passes.
 * Every capacitor has its top plate (first terminal) on the driving side, so the bottom
 * plate's substrate capacitance lands alike on the four phases.
-.subckt qgen_band vss lo_p lo_n sel o0 o90 o180 o270 vcm rseg=3.13 side1=12 side2=7.98
+* The 0 degree input switch's two sides (s0, a0) come out as ports so that benches can
+* probe them on the extracted layout, where nets of this inner level are renamed.
+.subckt qgen_band vss lo_p lo_n sel o0 o90 o180 o270 vcm s0 a0 rseg=3.13 side1=12 side2=7.98
 
 * coupling into the low common mode
 xccp lo_p s0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 mult=2     ; 2 pF, small against the filter input at 0.6 GHz
