@@ -48,7 +48,8 @@ xcbias2 bias2 vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6   $ 4 pF, bias decoup
 xm2p lo_n gate2_p src2_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12 mult=12   $ 60 um, 49 uA/um, gm traded against the load it puts on out1
 xm2n lo_p gate2_n src2_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12 mult=12   $ matches xm2p
 xrdegen2 src2_p src2_n vss sky130_fd_pr__res_high_po w=2 l=2.46 m=4 mult=4   $ 150 ohm, about 2/gm, sets the linear output swing
-xcdegen2 src2_p src2_n sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1   $ 300 fF, lifts 1.8 GHz against the load roll-off
+* The second pair has no degeneration capacitor. One that lifts 1.8 GHz also lifts the
+* third harmonic of 1.05 GHz at the filter input, and the buffers have the gain to spare.
 xrload2_p vdd lo_p vss sky130_fd_pr__res_high_po w=4 l=8.57 m=4 mult=4   $ 200 ohm, output resistance of the first filter stage
 xrload2_n vdd lo_n vss sky130_fd_pr__res_high_po w=4 l=8.57 m=4 mult=4   $ matches xrload2_p
 xsink2_p src2_p nbias_filt vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=146 mult=146   $ 146 units, 2.92 mA

@@ -21,12 +21,13 @@ LO at the filter input (``lo_chain.filter_swing_v``, at least 0.5 V at 1.8 GHz)
    2. Milder shaping: 0.28 V, third harmonic -49 dBc, 0.11 V at 0.6 GHz.
    3. Flat response (kept): 0.195 V, third harmonic -48.7 dBc.
 
-   Linearity was kept, because it protects image rejection (R1). The buffers have a gain of
-   27 to 52 at 1.8 GHz, so the quad gates still see 0.84 V at tt in ``make lo-chain`` and
-   the skew stays under 0.1 degree. The row stays open. More second-stage current or a
-   higher filter impedance are the next candidates.
+   Linearity was kept, because it protects image rejection (R1). The row stays open. The
+   buffers now have six stages and the quad gates see 0.69 V or more at every corner, so
+   the shortfall costs no image rejection. Removing the second pair's degeneration
+   capacitor for the third harmonic (below) took the filter input at 1.8 GHz down by
+   about 1 dB more.
 
-Output power at ss_hot (ssb_output, target -8 dBm against the -10 dBm limit)
+Output power at ss_hot (ssb_output, the plan's -8 dBm target against the -10 dBm limit)
    The first integration gave -10.16 dBm at 1.8 GHz at ss_hot (sideband bench). The
    follower coupling lost 12% into the follower gate with 1 pF, and the follower passed
    0.61 of its gate swing into 50 ohm a side. A 2 pF coupling capacitor and 300 um followers
@@ -36,12 +37,27 @@ Output power at ss_hot (ssb_output, target -8 dBm against the -10 dBm limit)
    is raised, so the load is 138 ohm (0.6 V of drop at ss_hot), not the plan's 0.6 to 0.7 V
    at every corner.
 
+   With the mixer sinks on the vdd/R line the load drop is 0.29 of vdd at every corner. The
+   followers were cut to 5 mA to pay for the buffer stages, which cost 0.35 dB, and then
+   narrowed to 240 um (300 um and 400 um load the mixer output more than they add gm, 0.3 dB
+   worse at 400 um). With qbias at vdd the quad margin at the LO crossing went to -0.05 V,
+   because the quad source rises with its gate, so qbias went the other way to 0.94 vdd and
+   the load to 148 ohm. The output is then about -8.7 dBm at ss_hot and -8.9 dBm at ff_hot.
+
+
 Third harmonic at the filter input (``lo_chain.h3_filter_dbc``, -46 dBc at 0.6 and 1.05 GHz)
-   In ``signoff run`` the LO chain bench gives -44.8 dBc at ss_hot and -45.1 dBc at ss_cold
-   at 1.05 GHz, with the source's own -50 dBc third harmonic applied at its worst phase. The
-   balun's own third harmonic at ss_hot is -48.7 dBc in its block bench, short of the -55 dBc
-   it would need for the sum to hold -46 dBc. The skew this line protects stays under 0.3
-   degree at every corner. No attempt on this row has been made yet, and it is listed.
+   With the source's own -50 dBc third harmonic at its worst phase, the LO chain bench gave
+   -45.4 dBc at ss_cold and 1.05 GHz on the extracted generator. Two runs split the sum. With
+   no source harmonic the balun alone gave -50.4 dBc, and with the LO 10 dB down, where the
+   balun is linear, the source alone gave -50.3 dBc at the filter input. The two add nearly
+   in phase. The second pair's 300 fF degeneration capacitor put a zero near 1.7 GHz, which
+   lifted 3.15 GHz, the third harmonic of 1.05 GHz, along with the 1.8 GHz fundamental it was
+   there for.
+
+   1. Attempt 1 (kept): the capacitor is removed. The row is met at every corner, worst
+      -47.2 dBc at ss_hot and 1.05 GHz (schematic, work copy). The filter input at 1.8 GHz
+      falls about 1 dB (0.178 V at ss_cold), and the weakest buffer input is 0.039 V at
+      ff_hot and 1.8 GHz, inside the 0.035 V the mixer bench is driven at.
 
 LO balun
 --------
@@ -103,3 +119,56 @@ Benches
 - A sine LO that starts at its crest charges the coupling capacitors in the operating point,
   and the offset decays for about 20 ns into the record. Every LO source starts at its mean
   (the Q sources of the mixer bench start three quarters of a period late).
+
+Bias
+----
+
+- The first start-up injected into the core's NMOS diode, which stacks a PMOS and an NMOS
+  diode across the supply. At ss_cold that gave a false operating point at 0.19 uA, which
+  the bias bench showed. The start-up now pulls the PMOS diode down alone.
+- An early constant-gm core in moderate inversion gave 1.32 times the typical current at
+  ff_hot, short of the 1.4 to 1.7 the gain stages need. The core runs in strong inversion
+  (W/L = 2, K = 4).
+- Even in strong inversion the long-channel core does not hold gm R constant for the
+  L = 0.15 um buffer pairs: at ff_hot a stage's gain fell to 0.78 of typical (mixer bench
+  with internal probes). The buffer carries the margin in gain instead (below).
+- A PMOS diode above the vdd/R resistor leaves no headroom at 1.62 V and -40 C, so the
+  amplifier drives the PMOS gate directly. Its tail comes from the bench current, so the
+  loop has no zero-current state.
+
+LO buffer and mixer, second cut
+-------------------------------
+
+- The plan expected 0.16 V peak differential at a buffer input. The chain delivers 0.039 to
+  0.085 V, so three stages passed 0.41 dB of a 0.67 dB step at 35 mV (mixer bench, tt).
+  Four stages gave 0.033 dB at tt but 0.18 dB at ff_hot, five stages 0.0006 dB at tt and
+  0.030 dB at ff_hot.
+- With stages 1 to 3 DC-coupled, the stage 2 tail sat at 0.13 V at ff_hot and 0.065 V at
+  ss, 1.62 V, 85 C, low passives, because each stage's output is one load drop lower and
+  the constant-gm current is highest there (review case C1). AC-coupling every gain stage
+  cost about 2.5 dB at ff_hot (0.062 dB of compression), so a sixth stage was added, paid
+  for by 0.4 mA less in the last stage, 0.3 mA less in the fourth and 0.2 mA less in the
+  fifth. Compression is now under 0.01 dB at every corner in the mixer bench.
+- The LO chain mismatch run had 14.9 degrees of duty-cycle error at the quad gates in the
+  worst of 16 samples, from offsets added up through the DC-coupled stages. With every gain
+  stage AC-coupled it is under 1 degree at 0.6 GHz (16 samples, tt).
+- The lo_chain skew figure took rising crossings only, so a duty-cycle error read as skew
+  (up to 10 degrees in the mismatch run, while the I/Q phase moved under 1 degree). It now
+  takes the mean of both edges.
+- The reference currents are printed at the start of each record. A measure at exactly
+  30 ns, the first saved point, failed as out of interval; it is taken at 30.1 ns.
+
+Layout of the quadrature generator
+----------------------------------
+
+- Magic's ``load CELL`` reads a same-named ``.mag`` from the working folder if one is left
+  there, so the script creates the cell first.
+- Inner nets of the band subcircuit are renamed on the extracted layout (``xlow/s0`` becomes
+  ``xlow_s0``) and the sign-off does not rewrite a probe two levels down, so the LO chain
+  bench lost its switch-drop probes. The 0 degree switch's two sides are ports of the band
+  subcircuit now, joined to named nets of qgen.
+- The drawn generator adds about 0.36 degree of phase error at 1.8 GHz against the schematic
+  (-50.0 against -87.9 dBc of phase-only image rejection at tt). The rows of phases in one
+  line couple about 3.9 fF between neighbours but only 0.75 fF between 270 and 0 degrees,
+  and phase 0 sits at the row ends. A two-dimensional arrangement or end dummies would
+  reduce it. It is far inside the -30 dBc row and is left as drawn.

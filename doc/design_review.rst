@@ -4,9 +4,17 @@ Design review
 The plan was reviewed before any circuit existed, by reading and hand or numpy
 arithmetic with the kit's model parameters, with no circuit simulation. A second
 reading of the plan against the specification found two more cases (S1, S2). The
-table keeps every case that held, its fix, and the bench or row that now covers it.
-Rows named ``lo_chain.*`` and ``mixer.*`` are the project's own rows in
-``signoff/proquad.toml``. The other rows are the specification's.
+first cut's transistors were then read and run at the locked corners and at seven
+crossings (R7 to R11), and the plan's bias change was reviewed by reading (B1 to B5).
+The change built from it, with its departures from the plan, had one more review by
+reading and arithmetic (C1, C2). The tables keep every case that held, its fix, and
+the bench or row that now covers it. Rows named ``lo_chain.*``, ``mixer.*``,
+``bias.*``, ``startup.*`` and ``bias_loop.*`` are the project's own rows in
+``signoff/proquad.toml``; ``qgen.*`` is the quadrature generator's own configuration
+``signoff/qgen.toml``. The other rows are the specification's.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -89,3 +97,165 @@ Rows named ``lo_chain.*`` and ``mixer.*`` are the project's own rows in
      - No bleed. The followers are AC-coupled (2 pF MIM to their own 0.85 vdd gate bias), and
        the coupling capacitor's bottom plate and wire are counted in the load.
      - ``mixer.sat_margin_v`` and ``mixer.mod_index`` at ff_cold, cim3 at ff_cold.
+
+Review of the first cut's transistors
+-------------------------------------
+
+The figures in these cases are the first cut's, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7
+     - Every tail was a constant copy of the bench current, so the LO buffer gain (gm times
+       a poly load) spread 16.5 dB over the corners. At ff, 1.62 V, 85 C, low passives the
+       quad gates saw 0.34 V peak differential at 1.8 GHz, the buffers passed 0.57 dB of
+       I/Q amplitude, IRR was -31.9 dBc and the output -12.6 dBm.
+     - high
+     - The gain stages run from a constant-gm line, the last stage from a vdd/R line, and
+       the buffer has six stages (C2). ff_hot is a locked corner.
+     - irr, function and cim3 at ff_hot; ``mixer.compression_db``, ``mixer.quad_swing_v``
+       and ``lo_chain.quad_swing_v`` at every corner; the crossings run.
+   * - R8
+     - qbias was a fixed 0.96 of vdd while the load drop was I R_poly, so at ff, 1.62 V,
+       85 C, high passives the quads went into triode (Vds down to -0.044 V) and the
+       output fell to -10.38 dBm.
+     - high
+     - The mixer sinks run from their own vdd/R line (``nmix``), so the load drop is a
+       fixed share of vdd, and qbias stays a share of vdd (0.94).
+     - ``mixer.quad_margin_v`` at every corner; function at every corner; crossings run.
+   * - R9
+     - The mixer bench looked only at the baseband pairs, with a fixed 0.45 V per side sine
+       LO, so it could not see R7, R8 or a sink in triode (0.173 V at ss, 1.62 V, -40 C,
+       low passives).
+     - medium
+     - The mixer bench drives the real LO buffers at the weakest filter output, and gains
+       rows on the quads at the LO zero crossings and on the sinks.
+     - ``mixer.quad_margin_v``, ``mixer.sink_margin_v``, ``mixer.sat_margin_v`` at every
+       corner.
+   * - R10
+     - The kit's MIM generator clamps w and l to 30 um without an error, and Magic adds
+       about 4.5% between a MIM's plates, so the drawn filter would extract away from its
+       poles.
+     - medium
+     - Every capacitor of the generator is built from units of at most 30 um, and the
+       units are sized so that the extracted values sit on the poles (low band 617.7 and
+       277.0 fF, high band 445.0 and 199.2 fF extracted).
+     - ``qgen.phase_irr_dbc`` (quadrature row) and every row of ``signoff/proquad.toml``
+       on the extracted generator.
+   * - R11
+     - The output buffer's comment put the coupling capacitor's bottom plate on the load
+       side, while the netlist put it on the follower gate.
+     - low
+     - The terminals are swapped, so the bottom plate sits on the low-impedance load side
+       as the comment says.
+     - read.
+
+Review of the bias change
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A constant-gm current is 1.4 to 1.7 times its typical value at ff_hot and at ss,
+       85 C, low passives, so buffer headroom and total current must be checked there.
+     - medium
+     - Power is printed at every corner. Every gain stage of the buffer is AC-coupled to
+       its own gate bias, so no tail sits one load drop lower (C1).
+     - ``sideband.power_mw`` at every corner; ``mixer.compression_db`` at every corner;
+       crossings run at ss, 1.62 V, 85 C, low passives.
+   * - B2
+     - With constant-gm tails the limited swing I R goes as 1/(mu R), which would lose the
+       quad swing at the cold corners.
+     - medium-high
+     - The last buffer stage runs from ``nswing`` (vdd/R).
+     - ``mixer.quad_swing_v`` and ``lo_chain.quad_swing_v`` at every corner;
+       ``bias.nswing_law``.
+   * - B3
+     - Mixer sinks on the constant-gm line would move the modulation index as mu R (0.92
+       at ss_cold).
+     - high
+     - The mixer sinks run from their own vdd/R source, ``nmix``, apart from ``nswing``.
+     - ``mixer.mod_index``, cim3 at every corner, ssb_output; ``bias.nmix_law``.
+   * - B4
+     - A kick-type start-up injects nothing in a bench that starts from an operating point,
+       where the reference can sit at zero current.
+     - high
+     - The start-up has a DC path: a weak PMOS pull-up holds a start node high until the
+       core runs, and that node pulls the core's PMOS diode down. The lo_chain and sideband
+       benches print the three reference currents at the start of the record.
+     - ``startup.ngm_us_share``, ``startup.ngm_ms_share``, ``startup.ngm_dc_share_min`` and
+       ``startup.ngm_dc_ua`` at ss_cold and ff_hot.
+   * - B5
+     - Limiting depends on gain times input over overdrive, so a gain of 15 would leave
+       0.054 to 0.075 dB of a 0.67 dB step at ff_hot.
+     - low
+     - The buffer is held to a compression figure at every corner, taken at the weakest
+       input the chain delivers.
+     - ``mixer.compression_db`` at every corner.
+
+Review of the built change
+--------------------------
+
+The bias block as built, the LO buffer with more stages than the plan's three (the chain
+delivers 0.041 to 0.085 V peak differential at a buffer input, not the 0.16 V the plan
+assumed, because the balun reaches 0.12 to 0.22 V instead of 0.5 V), and the output
+buffer cut from 13 to 10 mA were read by one reviewer with the specification, the plan and
+the change. It worked headroom, bias range, start-up, loop stability, compression, budget,
+offsets and the output trade by hand and numpy arithmetic and ran no simulation. It found
+the two cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Stages 1 to 3 of the five-stage buffer were DC-coupled. At ss, 1.62 V, 85 C, low
+       passives the constant-gm current is 1.72 times typical, the stage 1 drop is 0.78 V
+       and the stage 2 tail sits at 0 to 0.07 V, in triode (estimate). The mixer bench
+       confirmed it (stage 2 tail 0.065 V, 0.13 V at ff_hot). Compression held there
+       (-0.002 dB), but the stage ran on half its current.
+     - medium
+     - Every stage but the last is AC-coupled to the 0.76 vdd bias. The three couplings
+       cost about 2.5 dB of gain at ff_hot (compression 0.062 dB with five stages), so a
+       third 15 um linear stage was added and the last stage went from 2.9 to 2.5 mA, the
+       fourth from 1.3 to 1.0 mA and the fifth from 1.8 to 1.6 mA, which keeps the total
+       at 40.9 mA at tt.
+     - ``mixer.compression_db`` at every corner and at the crossings.
+   * - C2
+     - The output stays short of the plan's -8 dBm target at slow and hot (-9.12 dBm at
+       ss_hot, -9.37 dBm at ff_hot before the load change), and the load drop cannot rise
+       further because the quad margin is 0.036 V at ff_hot.
+     - low
+     - The quad gate bias went to 0.94 vdd and the load to 148 ohm, and the followers to
+       240 um at 5 mA, where wider ones load the mixer more than they add gm. The output is
+       about -8.7 dBm at ss_hot and -8.9 dBm at ff_hot. The -8 dBm target is not met and is
+       kept as the plan's target, against the specification's -10 dBm.
+     - ssb_output at ss_hot, function at every corner.
+
+Checked and found sound in that review: the constant-gm law against the kit's numbers
+(1.69 times typical at ss, 85 C, low passives); constant-gm and vdd/R loop headroom at
+ss_cold; no zero-current state with the start-up; the vdd/R loops' second pole near 115 MHz
+against a crossover of 3 to 6 MHz, with the zero in the left half plane; poly ratio
+tracking within 1.5%; the quad swing at the lowest nswing corner; stage 1 and stage 4
+headroom; the follower stack at ss_cold; the MIM terminals of the output coupling. The
+quad margin at ff, 1.98 V, 85 C was left unsettled; with qbias at 0.94 vdd the mixer bench
+gives 0.007 V there (crossings run).

@@ -19,7 +19,9 @@ BENCHES = [
     ("signoff/crossings/proquad.toml", "lo_chain", (0.6e9, 1.8e9)),
     ("signoff/crossings/proquad.toml", "mixer", (1.8e9,)),
     ("signoff/crossings/proquad.toml", "sideband", (1.8e9,)),
+    ("signoff/crossings/proquad.toml", "bias", ()),
     ("signoff/crossings/proquad.toml", "startup", ()),
+    ("signoff/crossings/proquad.toml", "bias_loop", ()),
     ("signoff/crossings/qgen.toml", "qgen", (0.6e9, 1.8e9)),
 ]
 
