@@ -9,7 +9,7 @@ proquad mixer testbench
 .param fbb=20e6
 .param bb_cm=1.13
 .param bb_peak=0.15
-.param lo_weak=0.035
+.param lo_weak=0.028
 .param lo_step_db=0.67
 
 * supply and bias as the bias block makes them

@@ -149,6 +149,11 @@ LO buffer and mixer, second cut
   cost about 2.5 dB at ff_hot (0.062 dB of compression), so a sixth stage was added, paid
   for by 0.4 mA less in the last stage, 0.3 mA less in the fourth and 0.2 mA less in the
   fifth. Compression is now under 0.01 dB at every corner in the mixer bench.
+- The crossings run found the buffer input at 0.030 V at ff, 1.98 V, 85 C, low passives
+  and 0.035 V at ff, 1.62 V, 85 C, high passives (1.8 GHz), under the 0.035 V at which the
+  mixer bench took the compression. The mixer bench now drives its buffers at 0.028 V and
+  the ``lo_chain.buffer_in_v`` row holds the chain to that level. Compression there is
+  under 0.001 dB at ff_hot and at ff, 1.98 V, 85 C.
 - The LO chain mismatch run had 14.9 degrees of duty-cycle error at the quad gates in the
   worst of 16 samples, from offsets added up through the DC-coupled stages. With every gain
   stage AC-coupled it is under 1 degree at 0.6 GHz (16 samples, tt).

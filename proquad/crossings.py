@@ -146,7 +146,8 @@ def collect(run, folder, output):
 def revision():
     def git(*arguments):
         return subprocess.run(["git", *arguments], capture_output=True, text=True, check=True).stdout.strip()
-    return git("rev-parse", "--short", "HEAD"), bool(git("status", "--porcelain"))
+    # the table's own earlier copy does not count as a change
+    return git("rev-parse", "--short", "HEAD"), bool(git("status", "--porcelain", "--", ".", f":!{DOC}"))
 
 
 def list_table(header, lines):
