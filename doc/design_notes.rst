@@ -55,7 +55,8 @@ Third harmonic at the filter input (``lo_chain.h3_filter_dbc``, -46 dBc at 0.6 a
    there for.
 
    1. Attempt 1 (kept): the capacitor is removed. The row is met at every corner, worst
-      -47.2 dBc at ss_hot and 1.05 GHz (schematic, work copy). The filter input at 1.8 GHz
+      -47.2 dBc at ss_hot and 1.05 GHz on the schematic generator, and -48.2 dBc at ss_hot
+      and -48.3 dBc at ss_cold on the extracted one (``signoff sim`` at 1.05 GHz). The filter input at 1.8 GHz
       falls about 1 dB (0.178 V at ss_cold), and the weakest buffer input is 0.039 V at
       ff_hot and 1.8 GHz, inside the 0.035 V the mixer bench is driven at.
 
@@ -155,8 +156,11 @@ LO buffer and mixer, second cut
   the ``lo_chain.buffer_in_v`` row holds the chain to that level. Compression there is
   under 0.001 dB at ff_hot and at ff, 1.98 V, 85 C.
 - The LO chain mismatch run had 14.9 degrees of duty-cycle error at the quad gates in the
-  worst of 16 samples, from offsets added up through the DC-coupled stages. With every gain
-  stage AC-coupled it is under 1 degree at 0.6 GHz (16 samples, tt).
+  worst of 16 samples, from offsets added up through the DC-coupled stages, while the I/Q
+  phase moved under 1 degree. With every gain stage AC-coupled, ``signoff sim`` of lo_chain
+  at tt with 16 samples gives a duty-cycle error of -0.91 to 1.27 degrees at 0.6 GHz and
+  -0.65 to 1.03 degrees at 1.8 GHz, skew (both edges) of -0.64 to 0.40 and -0.82 to 0.30
+  degrees, and quad balance within 0.16 dB (schematic, extracted generator).
 - The lo_chain skew figure took rising crossings only, so a duty-cycle error read as skew
   (up to 10 degrees in the mismatch run, while the I/Q phase moved under 1 degree). It now
   takes the mean of both edges.

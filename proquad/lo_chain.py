@@ -1,14 +1,13 @@
 """LO chain figures: third harmonic and swing at the filter input, buffer input, quad gate swing,
 I/Q skew, duty cycle, switch drop."""
 
-import argparse
 import math
 import sys
 
 import numpy as np
 
 from proquad.polyphase import band_of
-from proquad.record import RecordError, last_period, lo_frequency, read_columns, record_path, report, tone_phasors
+from proquad.record import RecordError, last_period, period_main, tone_phasors
 
 COLUMNS = ("lo_d", "buffer_i", "buffer_q", "quad_i", "quad_q", "sw_low", "in_low", "sw_high", "in_high")
 
@@ -88,20 +87,7 @@ def measure(time, columns, flo, period):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--record", default="lo_chain.txt",
-                        help="wrdata file, relative to $SIGNOFF_DIR when that is set")
-    parser.add_argument("--flo", type=float, default=None, help="LO frequency, default $SIGNOFF_FLO")
-    parser.add_argument("--period", type=float, default=20e-9, help="record length, whole LO periods")
-    args = parser.parse_args(argv)
-
-    flo = lo_frequency(parser, args.flo)
-
-    def figures():
-        time, columns = read_columns(record_path(args.record), COLUMNS)
-        return measure(time, columns, flo, args.period)
-
-    return report("lo_chain", figures)
+    return period_main("lo_chain", __doc__, "lo_chain.txt", COLUMNS, measure, argv)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,11 @@
 """Quadrature generator figure: image rejection allowed by the I/Q phase error alone."""
 
-import argparse
 import cmath
 import math
 import sys
 
 from proquad.errors import image_rejection_dbc
-from proquad.record import RecordError, lo_frequency, read_columns, record_path, report, tone_phasors
+from proquad.record import RecordError, period_main, tone_phasors
 
 COLUMNS = ("li_d", "lq_d")
 
@@ -34,20 +33,7 @@ def measure(time, columns, flo, period):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--record", default="qgen.txt",
-                        help="wrdata file, relative to $SIGNOFF_DIR when that is set")
-    parser.add_argument("--flo", type=float, default=None, help="LO frequency, default $SIGNOFF_FLO")
-    parser.add_argument("--period", type=float, default=20e-9, help="record length, whole LO periods")
-    args = parser.parse_args(argv)
-
-    flo = lo_frequency(parser, args.flo)
-
-    def figures():
-        time, columns = read_columns(record_path(args.record), COLUMNS)
-        return measure(time, columns, flo, args.period)
-
-    return report("qgen", figures)
+    return period_main("qgen", __doc__, "qgen.txt", COLUMNS, measure, argv)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """ngspice wrdata records, coherent tone amplitudes and the figures printed for sign-off."""
 
+import argparse
 import os
 import sys
 
@@ -90,6 +91,23 @@ def lo_frequency(parser, given):
     if "SIGNOFF_FLO" not in os.environ:
         parser.error("no --flo and no SIGNOFF_FLO")
     return float(os.environ["SIGNOFF_FLO"])
+
+
+def period_main(tool, description, record, columns, measure, argv=None):
+    """Command line of a post script that measures whole LO periods of one record."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--record", default=record,
+                        help="wrdata file, relative to $SIGNOFF_DIR when that is set")
+    parser.add_argument("--flo", type=float, default=None, help="LO frequency, default $SIGNOFF_FLO")
+    parser.add_argument("--period", type=float, default=20e-9, help="record length, whole LO periods")
+    args = parser.parse_args(argv)
+    flo = lo_frequency(parser, args.flo)
+
+    def figures():
+        time, values = read_columns(record_path(args.record), columns)
+        return measure(time, values, flo, args.period)
+
+    return report(tool, figures)
 
 
 def report(tool, measure):
