@@ -10,13 +10,13 @@ all: test sideband
 test:
 	$(PYTHON) -m pytest -q tests
 
-sideband:
+sideband: layout
 	signoff sim $(CONFIG) sideband --corner tt --samples 0
 
-lo-chain:
+lo-chain: layout
 	signoff sim $(CONFIG) lo_chain --corner tt
 
-mixer:
+mixer: layout
 	signoff sim $(CONFIG) mixer --corner tt
 
 harmonic:
@@ -35,8 +35,9 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/qgen_png.py
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/qgen.toml
 
 ci:
 	CI=true bash .ci/run

@@ -84,11 +84,12 @@ LO buffer
   with drive. Moving gain ahead of stage 3 gave 0.027 dB.
 - The first tail sat at 0.21 V at ss_cold with the input bias at 0.70 vdd. It is 0.76 vdd
   now (0.31 V or more).
-- Open: at slow FETs with low resistors and capacitors, 85 C and 1.62 V (a crossing, not a
-  sign-off corner), compression is 0.066 dB against 0.04 dB.
-- Open: offsets add up through the DC-coupled stages. One of four tt mismatch seeds in the
-  block bench gave 8.6 degrees of duty-cycle error at the quad gates at 1.8 GHz. The mean
-  crossing, which sets image rejection, does not move.
+- At slow FETs with low resistors and capacitors, 85 C and 1.62 V (a crossing, not a
+  sign-off corner), compression was 0.066 dB against 0.04 dB. Closed by the second cut
+  below (the crossings run gives under 0.01 dB there).
+- Offsets added up through the DC-coupled stages. One of four tt mismatch seeds in the
+  block bench gave 8.6 degrees of duty-cycle error at the quad gates at 1.8 GHz. Closed by
+  AC-coupling every gain stage (second cut, below).
 
 Mixer
 -----
@@ -96,14 +97,16 @@ Mixer
 - The sinks were in triode at a 1.0 V baseband common mode, because the pair's Vgs with
   body effect is 0.89 to 0.93 V. The common mode is 1.13 V.
 - The stack did not fit with qbias at 0.92 vdd, because the quad Vgs with body effect is
-  about 1 V. qbias is 0.96 vdd.
+  about 1 V. qbias was 0.96 vdd in the first cut and is 0.94 vdd now, with the load drop
+  held at 0.29 vdd by the vdd/R sinks.
 - The first cut gave -12.2 dBm at ss_hot in the block bench. The if-node capacitance of
   90 um quads and quads in triode at the LO crossing were the cause. 40 um quads, a pair at
   L = 0.25 and a 10% lower load gave -9.76 dBm.
 - Copies made with ``m=`` take one unit's mismatch draw. Every ``m=N`` in the macro now also
   carries ``mult=N``, which the kit's models use to scale the mismatch to the whole area.
-- Open: at ff, 1.62 V, 85 C with high resistors and capacitors (a crossing) the block
-  bench gives -10.42 dBm.
+- At ff, 1.62 V, 85 C with high resistors and capacitors (a crossing) the block bench
+  gave -10.42 dBm. With the mixer sinks on the vdd/R line the sideband bench gives
+  -9.24 dBm there (``make crossings``).
 - The modulation index was 0.659 at ff_cold against the 0.65 budget (mixer bench). The
   degeneration segments went from l = 7.6 to 7.85 um (about 3% more resistance). That gave
   0.647 at ff_cold, CIM3 of the whole modulator at ff_cold moved from -36.2 to -36.4 dBc, and

@@ -14,67 +14,93 @@ remove the amplitude error that is left. The balun drives both filters through M
 capacitors at a 0.15 V common mode, so the switches stay well on at 1.62 V when slow and cold.
 The band-select bit is a pin, and there is no logic.
 
+The bias tracks the passives, because the gains and swings that matter are a current times a
+res_high_po resistor. The LO buffers' gain stages run from a constant-gm reference built on
+res_high_po, so gm R holds over the corners. Their last stage, which sets the swing at the quad
+gates, and the mixers' baseband sinks run from two separate vdd/R loops, so the limited swing
+and the mixer load drop are a fixed share of vdd. The balun and the output followers are
+mirrored from the constant bench current at `ibias`.
+
 ```
 lo_in ─ lo_balun ─┬─ MIM ─ sw ─ low-band PPF  (0.60-1.05 GHz) ─ sw ─┬─ lo_buffer I ─ mixer I ─┐
   50 ohm          └─ MIM ─ sw ─ high-band PPF (1.05-1.8 GHz)  ─ sw ─┴─ lo_buffer Q ─ mixer Q ─┴─ out_buffer ─ out_p/out_n
                          band ─ bias ─┘                               bb_i ─┘    bb_q ─┘                    100 ohm diff
-ibias ─ bias ─ every tail current, the filter common mode (vcm), the quad gate bias (qbias), the switch gates
+ibias ─ bias ─ nbias (balun, followers), ngm (buffer gain stages), nswing (buffer last stage),
+               nmix (mixer sinks), vcm, qbias, the switch gates
 ```
 
 ## Results
 
-All figures come from the schematic (every block as transistors, with estimated wire loads),
-in one run of `signoff run signoff/proquad.toml`: the four corners, and the 16 mismatch samples
-at tt. Where a row covers several LOs, the worst is given. Nothing here comes from an extracted
-layout or from the model, which are not built yet.
+All figures come from one `signoff run signoff/proquad.toml` at commit 09a75f5 (in `.ci/run` on
+a clean clone): the five corners, and the 16 mismatch samples at tt. The quadrature generator
+is simulated from its drawn layout, extracted with capacitance; every other block is its
+schematic, as transistors with estimated wire loads. Where a row covers several LOs, the worst
+is given. Nothing here comes from the model, which is not built yet.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| IRR at 0.6, 1.0, 1.1, 1.8 GHz | -30 dBc | -46.8 | -46.0 | -46.8 | -45.3 |
-| IRR, worst of 16 mismatch samples at 0.6 and 1.8 GHz | -30 dBc | -41.6 | | | |
-| LO leakage, worst of the same samples, no trim | -28 dBc | -39.7 | | | |
-| CIM3 at LO - 3 fbb | -35 dBc | -38.2 | -43.6 | -45.3 | -36.4 |
-| upper sideband, worst of the four LOs (at 1.8 GHz) | -10 dBm | -8.1 | -9.7 | -7.8 | -7.3 |
-| power | 80 mW at tt | 73.3 | | | |
-| model IRR against the transistors | 2 dB | not built | | | |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| IRR at 0.6, 1.0, 1.1, 1.8 GHz | -30 dBc | -56.1 | -42.5 | -46.1 | -53.1 | -50.9 |
+| IRR, worst of 16 mismatch samples at 0.6 and 1.8 GHz | -30 dBc | -43.1 | | | | |
+| LO leakage, worst of the same samples, no trim | -28 dBc | -38.1 | | | | |
+| CIM3 at LO - 3 fbb | -35 dBc | -43.3 | -46.6 | -42.9 | -40.1 | -44.5 |
+| upper sideband, worst of the four LOs (at 1.8 GHz) | -10 dBm | -7.8 | -8.7 | -7.5 | -6.8 | -8.9 |
+| power, worst of the four LOs | 80 mW at tt | 74.0 | 59.7 | 55.0 | 90.9 | 74.0 |
+| model IRR against the transistors | 2 dB | not built | | | | |
 
 The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C) and ss_cold (1.62 V, -40 C) with
-resistors and capacitors high, and ff_cold (1.98 V, -40 C) with them low. The stretch row (IRR
-at most -35 dBc at every corner) is met at every LO and corner. The output at ss_hot meets the
-limit with 0.29 dB to spare and misses the plan's -8 dBm target.
+resistors and capacitors high, and ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 85 C) with them
+low. Power is a row at tt only; the other corners are printed by the same runs. The stretch row
+(IRR at most -35 dBc at every corner) is met at every LO and corner. The output at ss_hot and
+ff_hot is 1.3 and 1.1 dB above the limit, short of the plan's -8 dBm target. The quadrature
+generator's own row, the image rejection that the phase error of its drawn outputs alone
+allows, is -48.8 dBc or better at every corner (`signoff run signoff/qgen.toml`, same run, with
+DRC, LVS and a planted layout fault, SIGNOFF PASS).
 
-The block benches carry the project's own rows, taken from the plan's budgets (same run).
+The block benches carry the project's own rows, taken from the plan's budgets and the design
+review (same run, worst over the five corners).
 
 | row | bench figure | budget | worst | where |
 |---|---|---|---|---|
-| lo_h3 | third harmonic at the filter input, 0.6 and 1.05 GHz | -46 dBc | -44.8 | ss_hot, 1.05 GHz |
-| lo_skew | I/Q zero-crossing skew at the quad gates | 2 degrees | 0.30 | ff_cold, 1.8 GHz |
-| lo_filter_swing | LO at the filter input, 1.8 GHz | 0.5 V | 0.14 | ff_cold |
-| lo_quad_swing | LO at the quad gates, 1.8 GHz | 0.6 V | 0.74 | ff_cold |
+| lo_h3 | third harmonic at the filter input, 0.6 and 1.05 GHz | -46 dBc | -48.2 | ss_hot, 1.05 GHz |
+| lo_skew | I/Q zero-crossing skew at the quad gates, both edges | 2 degrees | 0.95 | ss_hot, 1.8 GHz |
+| lo_filter_swing | LO at the filter input, 1.8 GHz | 0.5 V | 0.100 | ff_hot |
+| lo_quad_swing | LO at the quad gates, 1.8 GHz | 0.6 V | 0.69 | ss_cold |
 | lo_switch_drop | input switch drop at the crest over the filter input | 14 % | 12.7 | ss_hot, 1.8 GHz |
-| mixer_mod_index | baseband pair modulation index, 1.8 GHz | 0.65 | 0.647 | ff_cold |
-| mixer_headroom | least Vds - Vdsat of the baseband pairs | 0 V | 0.010 | ss_hot, 1.8 GHz |
+| lo_buffer_input | LO at the buffer inputs | 0.028 V | 0.029 | ff_hot, 1.8 GHz |
+| mixer_mod_index | baseband pair modulation index, 1.8 GHz | 0.65 | 0.609 | ss_cold |
+| mixer_headroom | least Vds - Vdsat of the baseband pairs | 0 V | 0.038 | ss_hot, 0.6 GHz |
+| mixer_quad_headroom | least Vds - Vdsat of the quads at the LO zero crossings | 0 V | 0.064 | ff_hot, 0.6 GHz |
+| mixer_sink_headroom | least Vds - Vdsat of the baseband sinks | 0 V | 0.068 | ff_cold, 0.6 GHz |
+| buffer_compression | what is left at the quad gates of a 0.67 dB step at the buffer inputs | 0.04 dB | 0.006 | tt, 0.6 GHz |
+| mixer_lo_swing | LO at the quad gates in the mixer bench | 0.6 V | 0.69 | ss_cold, 1.8 GHz |
+| bias_current | bias block supply current at tt | 1 mA | 0.48 | tt |
+| bias_gm_line | constant-gm unit current | 10 to 36 uA | 12.2 and 31.5 | ss_cold and ff_hot |
+| bias_swing_law, bias_mix_law | unit current times R over vdd | 0.279 to 0.308 | 0.291 to 0.295 | |
+| startup_fast, startup_slow | reference current 1 us after a 1 us and a 1 ms supply ramp, share of DC | 0.95 | 0.996 | ss_cold |
+| startup_dc | least share over a DC sweep of vdd from 1.62 to 1.98 V | 0.9 | 1.00 | |
+| loop_swing_pm, loop_mix_pm | phase margin of the two vdd/R loops | 60 degrees | 87.2 | ff_hot |
 
-The two missed rows are on the pending list with their reasons. The skew, which is what the
-filter-input harmonic and swing budgets protect, stays under 0.3 degree everywhere.
+The missed row is on the pending list with its attempts. The mixer bench drives both LO
+buffers at 0.028 V peak differential, under the weakest buffer input of any corner or crossing,
+with Q 0.67 dB above I, so its quad gates see the LO the chain delivers at that corner, and its
+I/Q balance at the quad gates is the compression figure. The start-up rows run at ss_cold and
+ff_hot, and the lo_chain and sideband benches print the three reference currents at the start
+of each record (20.6 uA constant-gm and 40.2 uA in each vdd/R loop at tt).
 
-The mixer bench also prints the conversion gain, the upper sideband at the output over the
-0.3 V baseband: -5.2 dB at tt, -6.3 dB at ss_hot, -4.8 dB at ss_cold and -4.3 dB at ff_cold at
-1.8 GHz, and -2.9 to -4.1 dB at 0.6 GHz. Its LO is a sine of 0.9 V peak differential from the
-buffers' 310 ohm, which switches the quads more softly than the buffers do, so its CIM3 at
-1.8 GHz (-32 to -37 dBc) is worse than that of the whole modulator (-36 to -45 dBc). Only the
-whole modulator's CIM3 is held to the specification.
+The design was also run outside CI at six crossings of the specification's ranges
+(`make crossings`, recorded in `doc/crossings.rst`). Only the filter-input swing row, already
+open, misses there.
 
 ## Pins
 
 | pin | level |
 |---|---|
 | vdd, vss | 1.62 to 1.98 V, -40 to 85 C |
-| lo_in | 0 dBm from 50 ohm, 0.6 to 1.8 GHz, third harmonic -50 dBc or lower. Terminated in 50 ohm and AC-coupled on chip. A bench generator needs a low-pass filter to meet the harmonic limit. |
+| lo_in | 0 dBm available from 50 ohm (0.632 V open-circuit peak), 0.6 to 1.8 GHz, third harmonic -50 dBc or lower. Terminated in 50 ohm and AC-coupled on chip. A bench generator needs a low-pass filter to meet the harmonic limit. The rows are signed off at 0 dBm only. |
 | bb_ip/bb_in, bb_qp/bb_qn | 300 mV peak differential each from 50 ohm, DC-coupled, common mode 1.13 V. I leads Q by 90 degrees for the upper sideband. |
 | band | 0 selects 0.6 to 1.05 GHz, 1 selects 1.05 to 1.8 GHz. CMOS level, static. |
 | out_p/out_n | into 100 ohm differential and 0.3 pF on each side, DC level about 0.65 V at tt |
-| ibias | 100 uA sunk into the pin from the bench, pin at about 0.75 V |
+| ibias | 100 uA sunk into the pin, constant over supply and temperature (not tracking a resistor); pin at about 0.75 V. It sets the balun and follower currents and the tails of the two vdd/R loops. The constant-gm and vdd/R lines are made on chip. |
 
 The third-harmonic limit on lo_in follows from the filter. The RC-CR stage low-passes I and
 high-passes Q, so an LO harmonic reaches the two paths with different size and phase and becomes
@@ -87,24 +113,34 @@ benches drive a -50 dBc third harmonic at the phase that gives the largest skew 
 
 Each block is one hand-written SPICE subcircuit in `circuits/`, on nfet_01v8, pfet_01v8,
 res_high_po and cap_mim_m3_1 only, with junction areas on every MOSFET and estimated wire loads
-marked as such.
+marked as such. The drawn quadrature generator has no estimated loads, because its extraction
+is simulated, and its netlist is the LVS source.
 
-| block | ports | nominal current |
+| block | ports | nominal current at tt |
 |---|---|---|
-| `lo_balun` | vdd vss lo_in lo_p lo_n nbias | 7.84 mA (392 units) |
+| `lo_balun` | vdd vss lo_in lo_p lo_n nbias | 7.84 mA (392 units of nbias) |
 | `qgen` | vss lo_p lo_n sel_lo sel_hi li_p li_n lq_p lq_n vcm | none |
-| `lo_buffer` (I and Q) | vdd vss in_p in_n out_p out_n nbias | 6.0 mA each (300 units) |
-| `mixer` (I and Q) | vss lo_p lo_n bb_p bb_n if_p if_n nbias qbias | 4.0 mA each (200 units) |
-| `out_buffer` | vdd vss if_p if_n out_p out_n nbias | 13 mA (650 units) |
-| `bias` | vdd vss ibias band nbias sel_lo sel_hi vcm qbias | 0.3 mA (reference and two dividers at 1.8 V) |
+| `lo_buffer` (I and Q) | vdd vss in_p in_n out_p out_n ngm nswing | 7.08 mA each (229 units of ngm, 125 of nswing) |
+| `mixer` (I and Q) | vss lo_p lo_n bb_p bb_n if_p if_n nmix qbias | 4.0 mA each (200 units of nmix) |
+| `out_buffer` | vdd vss if_p if_n out_p out_n nbias | 10 mA (500 units of nbias) |
+| `bias` | vdd vss ibias band nbias ngm nswing nmix sel_lo sel_hi vcm qbias | 0.48 mA (measured, bias bench at tt) |
 | `proquad` | vdd vss lo_in bb_ip bb_in bb_qp bb_qn band out_p out_n ibias | instances only |
 
 Two port lists differ from the plan. `qgen` and `mixer` have no vdd, because none of their
 devices uses it. `qgen` takes the two switch gate drives `sel_lo` and `sel_hi` in place of
-`band`, because the bias block's two static inverters make both levels from the pin. The nominal currents are design values,
-not measurements: they add up to 41 mA, and the sign-off run draws 40.7 mA at tt (73.3 mW),
-because the sinks sit at less drain voltage than the reference. Every current sink is a whole
-number of 20 uA units (nfet_01v8, W = 4 um, L = 0.5 um) mirrored from the 100 uA at `ibias`.
+`band`, because the bias block's two static inverters make both levels from the pin. Every
+current sink is a whole number of 20 uA units (nfet_01v8, W = 4 um, L = 0.5 um) on one of the
+four bias lines, each of which gives 20 uA a unit at tt. The nominal currents are design
+values and add up to 40.5 mA; the sign-off run draws 41.1 mA at tt (74.0 mW at 0.6 GHz).
+
+The LO buffer has six stages, not the plan's three, because the chain delivers 0.029 to
+0.063 V peak differential to a buffer input instead of the 0.16 V the plan assumed (the balun
+reaches 0.10 to 0.16 V at the filter input, not 0.5 V). Stages 1 to 4 are linear gain, every
+stage but the last is AC-coupled to its own gate bias, and stages 5 and 6 limit. The
+quadrature generator is drawn by `layout/qgen.tcl` from the kit's device generators
+(`make layout`, 60,473 um2); `doc/qgen_layout.png` is made from it by `make layout-png`.
+
+![quadrature generator layout](doc/qgen_layout.png)
 
 ## Set-up
 
@@ -116,18 +152,25 @@ make sideband    # the sideband bench at tt: signoff sim signoff/proquad.toml si
 make test        # the tests: python3 -m pytest -q tests
 ```
 
-`make lo-chain` and `make mixer` run the block benches at tt, and `make signoff` runs the whole
-sign-off. One sideband run at tt and 1.8 GHz takes 19 s of CPU on one thread (measured with
-`/usr/bin/time` on the deck that `make sideband` writes, with signoff's `.spiceinit`). The budget
-is 60 s.
+Each bench target first draws the quadrature generator (`make layout` writes
+`build/gds/qgen.gds`), because its extraction is simulated. `make lo-chain` and `make mixer` run
+the block benches at tt, `make signoff` runs the whole sign-off of both configurations, and
+`make crossings` runs the crossings and rewrites `doc/crossings.rst`. One sideband run at tt
+and 1.8 GHz takes 29 s of CPU on one thread (measured with `/usr/bin/time` on the deck that
+`make sideband` writes, with signoff's `.spiceinit`). The budget is 60 s. The whole of `.ci/run`
+took 6.2 minutes on 8 cores.
 
 ## Sign-off
 
 `signoff` judges the project, and only a last line of SIGNOFF PASS is signed off.
 `signoff/proquad.toml` includes the locked limits of the specification
-(`signoff/proquad.limits.toml`, a copy that is never edited) and adds the project's own rows on
-the LO chain and mixer benches. `signoff/pending` lists every row that is not met yet, with its
+(`signoff/proquad.limits.toml`, a copy that is never edited), simulates the quadrature
+generator from its layout, and adds the project's own rows on the LO chain, mixer, bias,
+start-up and loop benches. `signoff/qgen.toml` includes the locked `signoff/qgen.limits.toml`
+and signs off the drawn generator alone: DRC, LVS, its extraction and the quadrature row at
+every corner, with a planted layout fault. `signoff/pending` lists every row that is not met yet, with its
 best figure, and every part of the specification that is not built yet. CI (`.ci/run`) runs the
 tests, then `signoff run` on every configuration, and prints the pending list. The design notes
 (`doc/design_notes.rst`) keep each failure met and the attempts on open rows, and the review
-table (`doc/design_review.rst`) keeps the faults found in the plan with the rows that cover them.
+table (`doc/design_review.rst`) keeps the faults found in the plan, the first cut and the
+bias change with the rows that cover them.
