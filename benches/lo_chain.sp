@@ -10,33 +10,7 @@ proquad LO chain testbench
 .param lo_open=0.632
 .param lo_h3_dbc=-50
 
-* supply and bench bias current
-vdd vdd 0 {vdd}
-ibias vdd ibias 100u
-ribias vdd ibias 1meg
-
-* LO: 0 dBm available from 50 ohm, third harmonic at its limit and worst phase
-vlo lo_gen lo_h3 sin(0 {lo_open} {flo})
-vlo3 lo_h3 0 sin(0 {lo_open*pwr(10, lo_h3_dbc/20)} {3*flo} 0 0 {lo_h3_phase})
-rlo lo_gen lo_in 50
-
-* baseband held at the common mode through 50 ohm
-vbb bb_gen 0 {bb_cm}
-rbip bb_gen bb_ip 50
-rbin bb_gen bb_in 50
-rbqp bb_gen bb_qp 50
-rbqn bb_gen bb_qn 50
-
-* band select
-vband band_gen 0 {band*vdd}
-rband band_gen band 1k
-
-xdut vdd 0 lo_in bb_ip bb_in bb_qp bb_qn band out_p out_n ibias proquad
-
-* PA driver input
-rload out_p out_n 100
-cloadp out_p 0 0.3p
-cloadn out_n 0 0.3p
+.include lo_drive.inc
 
 .save v(xdut.lo_p) v(xdut.lo_n) v(xdut.vcm)
 + v(xdut.xmixi.gate_p) v(xdut.xmixi.gate_n) v(xdut.xmixq.gate_p) v(xdut.xmixq.gate_n)

@@ -1,0 +1,31 @@
+* proquad driven by the LO alone: supply, bench current, LO from 50 ohm with its third
+* harmonic, baseband held at its common mode, band select, and the PA driver load.
+* Shared by the LO chain and quadrature generator benches, which set the parameters.
+
+* supply and bench bias current
+vdd vdd 0 {vdd}
+ibias vdd ibias 100u
+ribias vdd ibias 1meg
+
+* LO: 0 dBm available from 50 ohm, third harmonic at its limit and worst phase
+vlo lo_gen lo_h3 sin(0 {lo_open} {flo})
+vlo3 lo_h3 0 sin(0 {lo_open*pwr(10, lo_h3_dbc/20)} {3*flo} 0 0 {lo_h3_phase})
+rlo lo_gen lo_in 50
+
+* baseband held at the common mode through 50 ohm
+vbb bb_gen 0 {bb_cm}
+rbip bb_gen bb_ip 50
+rbin bb_gen bb_in 50
+rbqp bb_gen bb_qp 50
+rbqn bb_gen bb_qn 50
+
+* band select
+vband band_gen 0 {band*vdd}
+rband band_gen band 1k
+
+xdut vdd 0 lo_in bb_ip bb_in bb_qp bb_qn band out_p out_n ibias proquad
+
+* PA driver input
+rload out_p out_n 100
+cloadp out_p 0 0.3p
+cloadn out_n 0 0.3p
