@@ -3,7 +3,7 @@
 CONFIG := signoff/proquad.toml
 PYTHON := python3
 
-.PHONY: all test sideband lo-chain mixer harmonic crossings layout layout-png signoff ci clean
+.PHONY: all test sideband lo-chain mixer model harmonic crossings noise sweep montecarlo plots layout layout-png signoff ci clean
 
 all: test sideband
 
@@ -19,11 +19,27 @@ lo-chain: layout
 mixer: layout
 	signoff sim $(CONFIG) mixer --corner tt
 
+model: layout
+	signoff sim $(CONFIG) model --corner tt
+
 harmonic:
 	$(PYTHON) -m proquad.harmonic
 
 crossings: layout
 	$(PYTHON) -m proquad.crossings
+
+noise: layout
+	$(PYTHON) -m proquad.noise --table
+
+# the model over the band and over mismatch, recorded in doc/ and never run by CI
+sweep: layout
+	$(PYTHON) -m proquad.sweep sweep
+
+montecarlo: layout
+	$(PYTHON) -m proquad.sweep montecarlo
+
+plots: layout-png
+	$(PYTHON) -m proquad.plots
 
 # A Tcl error leaves Magic at its prompt, so stdin is closed and the GDS checked.
 layout:

@@ -11,6 +11,9 @@ proquad mixer testbench
 .param bb_peak=0.15
 .param lo_weak=0.028
 .param lo_step_db=0.67
+* -1 turns the Q baseband over, so the lower sideband is wanted. The model tells the two
+* paths apart from a run of each sign.
+.param bb_q=1
 
 * supply and bias as the bias block makes them
 vdd vdd 0 {vdd}
@@ -35,8 +38,8 @@ xrlqn lqn_gen lq_n 0 sky130_fd_pr__res_high_po w=1.41 l=3.13 m=2 mult=2
 * baseband: I leads Q by 90 degrees, 300 mV peak differential each, 50 ohm a side
 vbip bip_gen 0 sin({bb_cm} {bb_peak} {fbb} 0 0 90)
 vbin bin_gen 0 sin({bb_cm} {-bb_peak} {fbb} 0 0 90)
-vbqp bqp_gen 0 sin({bb_cm} {bb_peak} {fbb} 0 0 0)
-vbqn bqn_gen 0 sin({bb_cm} {-bb_peak} {fbb} 0 0 0)
+vbqp bqp_gen 0 sin({bb_cm} {bb_q*bb_peak} {fbb} 0 0 0)
+vbqn bqn_gen 0 sin({bb_cm} {-bb_q*bb_peak} {fbb} 0 0 0)
 rbip bip_gen bb_ip 50
 rbin bin_gen bb_in 50
 rbqp bqp_gen bb_qp 50

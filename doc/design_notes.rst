@@ -60,6 +60,44 @@ Third harmonic at the filter input (``lo_chain.h3_filter_dbc``, -46 dBc at 0.6 a
       falls about 1 dB (0.178 V at ss_cold), and the weakest buffer input is 0.039 V at
       ff_hot and 1.8 GHz, inside the 0.035 V the mixer bench is driven at.
 
+Model agreement (``model.irr_error_db``, within 2 dB at 0.6, 1.0, 1.1 and 1.8 GHz at tt)
+   At tt the transistors reject the image by 54 to 74 dBc, so 2 dB is a quarter of an image
+   of 0.02 to 0.2 percent, a phase error of 0.005 to 0.05 degree. The model takes its phase
+   error from the quad gates in the LO chain bench and its gains, cubic terms and offsets
+   from the mixer bench, each at the same LO. Model bench at tt, errors at 0.6, 1.0, 1.1 and
+   1.8 GHz:
+
+   1. Each mixer path driven alone, the buffers at the chain's levels at an exact 90 degrees,
+      the decks' own 30 ns of settling: 1.6, 2.0, 2.6 and 2.9 dB (model -64.8, -62.4, -61.4
+      and -59.0 dBc against -63.1, -64.4, -64.0 and -56.1 dBc). A 430 ns sideband run at tt
+      showed why. The LO buffers' gate bias (bias1) and tail filters (sink_gm, sink_swing)
+      are kicked when the LO starts and settle with time constants near 100 ns. Over the
+      first 400 ns the supply current falls from 41.08 to 40.44 mA, the image goes from -63.2
+      to -66.3 dBc at 0.6 GHz and from -56.1 to -53.1 dBc at 1.8 GHz, and LO leakage from -67
+      to -92 dBc. The drift is spread into the neighbouring bins of a 50 ns record.
+   2. Every record after 230 ns of settling: 0.2, 2.7, 4.8 and 1.1 dB (model -65.7, -69.8,
+      -68.8 and -54.6 dBc against -65.9, -72.5, -73.6 and -53.5 dBc).
+   3. The buffers driven at the chain's phase at their inputs as well as its levels, the paths
+      told apart by two runs with the Q baseband of either sign, and a complex cubic term:
+      2.9, 13.3, 12.6 and 1.0 dB. The bench's gates then carry -0.10 to -0.20 degree of
+      phase error instead of the chain's 0.01 to 0.05, and the output's LO phase follows the
+      gate fundamental with a slope near 1.03, so the mixer's own term moves by 0.01 degree.
+      At 1.0 and 1.1 GHz that is the whole of the error.
+
+   Kept: the exact 90 degree drive with the paths split by the two signs and the complex
+   cubic, after 230 ns (the same records gave 1.3, 5.1, 2.5 and 0.6 dB). The model meets the
+   row at 0.6 and 1.8 GHz, where the chain's phase error of 0.05 and 0.24 degree dominates.
+   At 1.0 and 1.1 GHz the chain's error falls to 0.016 and 0.011 degree, under what separate
+   benches resolve, and a 530 ns run at 1.1 GHz moved the transistors from -73.6 to -77.6 dBc
+   while the model went to -73.8 dBc, so the sideband deck itself is still settling at that
+   level. The row stays open with its figure from the sign-off run.
+
+   The single-path runs of attempt 1 gave a real cubic term near -0.35 per V2. In the
+   two-sign split the third order tones lie 90 degrees from the fundamental's phase, so in
+   SSB operation CIM3 is not the pair's compression seen in a DSB run. The complex term
+   reproduces the mixer bench's CIM3 to 0.3 dB, which a real term fitted from DSB runs did
+   only at 1.8 GHz (-44.4 against -43.3 dBc, and -41.7 against -48.6 dBc at 0.6 GHz).
+
 LO balun
 --------
 
@@ -116,6 +154,11 @@ Mixer
 
 Benches
 -------
+
+- The mixer bench and the sideband deck run a 50 ns record, one period of the 20 MHz
+  baseband, which holds whole LO periods only where the LO is a multiple of 20 MHz. The
+  model sweep's first run failed at 0.65, 0.75, 0.85, 0.95 and 1.05 GHz. The model bench
+  now runs the baseband at 25 MHz where 20 MHz does not fit.
 
 - The sideband deck had a ``.tran`` card and ran the analysis again from its control block.
   The second run failed the power measure and doubled the CPU time. The analysis now runs

@@ -17,6 +17,8 @@ def image_rejection_dbc(gain_ratio, phase_deg):
     upper = gain_ratio**2 + 2 * gain_ratio * cos_phi + 1
     if lower <= 0:
         return -math.inf
+    if upper <= 0:
+        return math.inf
     return 10.0 * math.log10(lower / upper)
 
 

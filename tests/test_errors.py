@@ -50,3 +50,8 @@ def test_lo_rejection_doubles_with_offset():
 def test_phase_for_irr_inverts_the_model():
     assert phase_error_for_irr_deg(-35.16) == pytest.approx(2.0, abs=0.01)
     assert phase_error_for_irr_deg(-30.0) == pytest.approx(3.62, abs=0.01)
+
+
+def test_opposite_quadrature_passes_only_the_image():
+    assert image_rejection_dbc(1.0, 180.0) == math.inf
+    assert image_rejection_dbc(1.01, 179.0) == pytest.approx(39.96, abs=0.01)
