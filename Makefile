@@ -3,7 +3,7 @@
 CONFIG := signoff/proquad.toml
 PYTHON := python3
 
-.PHONY: all test sideband lo-chain mixer model harmonic crossings noise sweep montecarlo plots layout layout-png signoff ci clean
+.PHONY: all test sideband lo-chain mixer model harmonic crossings noise lo-range sweep montecarlo plots layout layout-png signoff ci clean
 
 all: test sideband
 
@@ -30,6 +30,9 @@ crossings: layout
 
 noise: layout
 	$(PYTHON) -m proquad.noise --table
+
+lo-range: layout
+	$(PYTHON) -m proquad.lo_range
 
 # the model over the band and over mismatch, recorded in doc/ and never run by CI
 sweep: layout

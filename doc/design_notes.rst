@@ -69,9 +69,10 @@ Model agreement (``model.irr_error_db``, within 2 dB at 0.6, 1.0, 1.1 and 1.8 GH
 
    1. Each mixer path driven alone, the buffers at the chain's levels at an exact 90 degrees,
       the decks' own 30 ns of settling: 1.6, 2.0, 2.6 and 2.9 dB (model -64.8, -62.4, -61.4
-      and -59.0 dBc against -63.1, -64.4, -64.0 and -56.1 dBc). A 430 ns sideband run at tt
-      showed why. The LO buffers' gate bias (bias1) and tail filters (sink_gm, sink_swing)
-      are kicked when the LO starts and settle with time constants near 100 ns. Over the
+      and -59.0 dBc against -63.1, -64.4, -64.0 and -56.1 dBc). A copy of the sideband deck
+      with a 430 ns transient (not kept) showed why at tt. The LO buffers' gate bias (bias1)
+      and tail filters (sink_gm, sink_sw) are kicked when the LO starts and settle with
+      time constants near 100 ns. Over the
       first 400 ns the supply current falls from 41.08 to 40.44 mA, the image goes from -63.2
       to -66.3 dBc at 0.6 GHz and from -56.1 to -53.1 dBc at 1.8 GHz, and LO leakage from -67
       to -92 dBc. The drift is spread into the neighbouring bins of a 50 ns record.

@@ -90,21 +90,23 @@ def band_plot(sweep, points, path):
 
 
 def spectrum_plot(record, flo, path):
+    """Bins of one coherent 50 ns record, so every tone falls on a bin and no window is needed."""
     time, signal = sideband.read_record(record)
     period = 50e-9
     _, samples = last_period(time, signal, period)
-    window = np.hanning(len(samples))
-    spectrum = np.fft.rfft((samples - samples.mean()) * window) / (window.sum() / 2)
+    spectrum = np.fft.rfft(samples - samples.mean()) * 2 / len(samples)
     frequency = np.fft.rfftfreq(len(samples), period / len(samples))
     power = 10 * np.log10(np.maximum(np.abs(spectrum) ** 2 / (2 * sideband.LOAD_OHM) / 1e-3, 1e-30))
-    keep = (frequency > flo - 200e6) & (frequency < flo + 200e6)
+    keep = (frequency > flo - 210e6) & (frequency < flo + 210e6)
+    offsets = (frequency[keep] - flo) / 1e6
     figure, axis = plt.subplots(figsize=(7, 3.5))
-    axis.plot((frequency[keep] - flo) / 1e6, power[keep], color="black", linewidth=0.8)
-    for offset, name in ((20, "USB"), (-20, "LSB"), (0, "LO"), (-60, "CIM3")):
-        axis.annotate(name, (offset, power[keep][np.argmin(np.abs(frequency[keep] - flo - offset * 1e6))]),
-                      textcoords="offset points", xytext=(0, 6), ha="center", fontsize=7)
+    axis.vlines(offsets, -160, power[keep], color="black", linewidth=1.2)
+    for offset, name, lift in ((20, "USB", 5), (-20, "LSB", 5), (0, "LO", 16), (-60, "CIM3", 5)):
+        level = power[keep][np.argmin(np.abs(offsets - offset))]
+        axis.annotate(f"{name} {level:.1f}", (offset, level), textcoords="offset points", xytext=(0, lift),
+                      ha="center", fontsize=7)
     axis.set_xlabel(f"offset from the {flo / 1e9:g} GHz LO (MHz)")
-    axis.set_ylabel("dBm a bin (20 MHz bins, Hann)")
+    axis.set_ylabel("dBm into 100 ohm")
     axis.set_ylim(-140, 5)
     axis.grid(alpha=0.3)
     figure.tight_layout()

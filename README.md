@@ -31,11 +31,15 @@ ibias ─ bias ─ nbias (balun, followers), ngm (buffer gain stages), nswing (b
 
 ## Results
 
-All figures come from one `signoff run signoff/proquad.toml` at commit 09a75f5 (in `.ci/run` on
-a clean clone): the five corners, and the 16 mismatch samples at tt. The quadrature generator
-is simulated from its drawn layout, extracted with capacitance; every other block is its
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row per corner and LO, the
+model's sweep over the band and its 200 mismatch draws, the noise estimate, the LO drive range,
+power at every corner, start-up and turn-on, and the main plots.
+
+All figures below come from one `signoff run signoff/proquad.toml` on a clean clone of commit
+94c06a4: the five corners, and the 16 mismatch samples at tt. The quadrature generator is
+simulated from its drawn layout, extracted with capacitance; every other block is its
 schematic, as transistors with estimated wire loads. Where a row covers several LOs, the worst
-is given. Nothing here comes from the model, which is not built yet.
+is given. Only the last row involves the model.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -45,7 +49,7 @@ is given. Nothing here comes from the model, which is not built yet.
 | CIM3 at LO - 3 fbb | -35 dBc | -43.3 | -46.6 | -42.9 | -40.1 | -44.5 |
 | upper sideband, worst of the four LOs (at 1.8 GHz) | -10 dBm | -7.8 | -8.7 | -7.5 | -6.8 | -8.9 |
 | power, worst of the four LOs | 80 mW at tt | 74.0 | 59.7 | 55.0 | 90.9 | 74.0 |
-| model IRR against the transistors | 2 dB | not built | | | | |
+| model IRR against the transistors, 0.6 to 1.8 GHz | 2 dB | 5.06 (1.0 GHz) | | | | |
 
 The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C) and ss_cold (1.62 V, -40 C) with
 resistors and capacitors high, and ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 85 C) with them
@@ -79,8 +83,9 @@ review (same run, worst over the five corners).
 | startup_fast, startup_slow | reference current 1 us after a 1 us and a 1 ms supply ramp, share of DC | 0.95 | 0.996 | ss_cold |
 | startup_dc | least share over a DC sweep of vdd from 1.62 to 1.98 V | 0.9 | 1.00 | |
 | loop_swing_pm, loop_mix_pm | phase margin of the two vdd/R loops | 60 degrees | 87.2 | ff_hot |
+| model_irr | the model's image rejection at the four test LOs, tt | -30 dBc | -52.9 | tt, 1.8 GHz |
 
-The missed row is on the pending list with its attempts. The mixer bench drives both LO
+The missed rows are on the pending list with their attempts. The mixer bench drives both LO
 buffers at 0.028 V peak differential, under the weakest buffer input of any corner or crossing,
 with Q 0.67 dB above I, so its quad gates see the LO the chain delivers at that corner, and its
 I/Q balance at the quad gates is the compression figure. The start-up rows run at ss_cold and
@@ -91,12 +96,35 @@ The design was also run outside CI at six crossings of the specification's range
 (`make crossings`, recorded in `doc/crossings.rst`). Only the filter-input swing row, already
 open, misses there.
 
+## Model
+
+The Python model (`proquad/model.py`) takes first-order quadrature error and a third-order
+baseband polynomial in each path. The gain ratio and LO phase error give the image rejection,
+the baseband offsets the LO leakage, and the cubic terms CIM3. `proquad/fit.py` fits it at one
+corner and LO from two block benches: the LO chain bench gives the I/Q phase error and balance
+of the fundamental at the quad gates, and the mixer bench, with its buffers at the level the
+chain delivers, gives each path's gain, phase from gate to output, cubic term and offset. Two
+mixer runs with the Q baseband of either sign tell the paths apart. The `model` bench
+(`proquad/model_bench.py`, a command bench) runs both, fits, and runs the sideband deck at the
+same LO to compare. Its records start 230 ns after the LO, because the LO buffers' bias settles
+for some 100 ns and the drift alone reads as an image near -64 dBc at tt.
+
+The model agrees with the transistors to 1.3 and 0.6 dB at 0.6 and 1.8 GHz, and misses the
+specification's 2 dB at 1.0 and 1.1 GHz (5.1 and 2.5 dB), where the transistors' image is 72
+to 74 dBc down. That row is on the pending list after three attempts. `make sweep` fits the
+model every 50 MHz over the band at all five corners (`doc/model_sweep.rst`), and
+`make montecarlo` over 200 mismatch draws at tt at 0.6 and 1.8 GHz
+(`doc/model_montecarlo.rst`). Neither runs in CI.
+
+The specification has no logic. The band bit is a static pin into two inverters of the bias
+block, so no RTL, reset test or OpenROAD flow applies.
+
 ## Pins
 
 | pin | level |
 |---|---|
 | vdd, vss | 1.62 to 1.98 V, -40 to 85 C |
-| lo_in | 0 dBm available from 50 ohm (0.632 V open-circuit peak), 0.6 to 1.8 GHz, third harmonic -50 dBc or lower. Terminated in 50 ohm and AC-coupled on chip. A bench generator needs a low-pass filter to meet the harmonic limit. The rows are signed off at 0 dBm only. |
+| lo_in | 0 dBm available from 50 ohm (0.632 V open-circuit peak), 0.6 to 1.8 GHz, third harmonic -50 dBc or lower. Terminated in 50 ohm and AC-coupled on chip. A bench generator needs a low-pass filter to meet the harmonic limit. The rows are signed off at 0 dBm, and the sideband rows hold from -6 to +6 dBm at the five corners at 0.6 and 1.8 GHz (`doc/lo_range.rst`). |
 | bb_ip/bb_in, bb_qp/bb_qn | 300 mV peak differential each from 50 ohm, DC-coupled, common mode 1.13 V. I leads Q by 90 degrees for the upper sideband. |
 | band | 0 selects 0.6 to 1.05 GHz, 1 selects 1.05 to 1.8 GHz. CMOS level, static. |
 | out_p/out_n | into 100 ohm differential and 0.3 pF on each side, DC level about 0.65 V at tt |
@@ -153,9 +181,13 @@ make test        # the tests: python3 -m pytest -q tests
 ```
 
 Each bench target first draws the quadrature generator (`make layout` writes
-`build/gds/qgen.gds`), because its extraction is simulated. `make lo-chain` and `make mixer` run
-the block benches at tt, `make signoff` runs the whole sign-off of both configurations, and
-`make crossings` runs the crossings and rewrites `doc/crossings.rst`. One sideband run at tt
+`build/gds/qgen.gds`), because its extraction is simulated. `make lo-chain`, `make mixer` and
+`make model` run those benches at tt, and `make signoff` runs the whole sign-off of both
+configurations. These targets record runs in `doc/` and are not run by CI: `make crossings`
+(`doc/crossings.rst`), `make sweep` and `make montecarlo` (the model over the band and over
+mismatch), `make noise` (the `.noise` estimate, `doc/noise.rst`), `make lo-range` (the LO drive
+range, `doc/lo_range.rst`) and `make plots` (the datasheet's plots from those records and a
+sideband run at the five corners). One sideband run at tt
 and 1.8 GHz takes 29 s of CPU on one thread (measured with `/usr/bin/time` on the deck that
 `make sideband` writes, with signoff's `.spiceinit`). The budget is 60 s. The whole of `.ci/run`
 took 6.2 minutes on 8 cores.
