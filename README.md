@@ -189,8 +189,9 @@ mismatch), `make noise` (the `.noise` estimate, `doc/noise.rst`), `make lo-range
 range, `doc/lo_range.rst`) and `make plots` (the datasheet's plots from those records and a
 sideband run at the five corners). One sideband run at tt
 and 1.8 GHz takes 29 s of CPU on one thread (measured with `/usr/bin/time` on the deck that
-`make sideband` writes, with signoff's `.spiceinit`). The budget is 60 s. The whole of `.ci/run`
-took 6.2 minutes on 8 cores.
+`make sideband` writes, with signoff's `.spiceinit`). The budget is 60 s. The model bench takes
+about 4.5 minutes of one core at each of its four LOs, because its records start 230 ns after
+the LO, and the planted fault on the model runs it once more. CI aims at 30 minutes on 8 cores.
 
 ## Sign-off
 
