@@ -156,6 +156,9 @@ Mixer
 Benches
 -------
 
+- The model bench moves every deck's record to start 230 ns after the LO. Its first run
+  failed in the LO chain deck, because the reference-current measures at 30.1 ns fell before
+  the saved window. The measures' at, from and to times now move with the record.
 - The mixer bench and the sideband deck run a 50 ns record, one period of the 20 MHz
   baseband, which holds whole LO periods only where the LO is a multiple of 20 MHz. The
   model sweep's first run failed at 0.65, 0.75, 0.85, 0.95 and 1.05 GHz. The model bench
@@ -213,6 +216,16 @@ LO buffer and mixer, second cut
   takes the mean of both edges.
 - The reference currents are printed at the start of each record. A measure at exactly
   30 ns, the first saved point, failed as out of interval; it is taken at 30.1 ns.
+
+Noise estimate
+--------------
+
+- Counting the LO chain's gate noise at the LO off over the real quad gate slope gave phase
+  noise of -109.6 dBc/Hz at 1.8 GHz, about 28 dB worse than the final estimate. The buffer's
+  small-signal gain at the LO off is 719, but its last two stages limit, so the LO's edges see
+  a slope gain of only 28.7. The noise of the balun, the filter and the first four buffer
+  stages is now taken over the slope the gates would have if the chain stayed linear, which
+  is jitter at the limiter's input (``doc/noise.rst``).
 
 Layout of the quadrature generator
 ----------------------------------

@@ -12,7 +12,7 @@ import sys
 from pathlib import Path as FilePath
 
 from proquad import fit, lo_chain, sideband
-from proquad.record import RecordError, read_columns, tone_phasors
+from proquad.record import RecordError, read_columns, report, tone_phasors
 
 ROOT = FilePath(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -24,8 +24,8 @@ BASEBAND_PEAK = 0.3
 CHAIN_PERIOD = 20e-9
 
 
-class SimulationError(Exception):
-    """A deck did not run to its end."""
+class SimulationError(RecordError):
+    """A deck did not run to its end, so it has no record to measure."""
 
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -177,17 +177,15 @@ def main(argv=None):
     except KeyError as error:
         parser.error(f"{error.args[0]} is not set: the model bench runs under signoff")
     work = FilePath(environment["dir"])
-    try:
-        figures = run(work, environment["header"], environment["netlist"], float(environment["flo"]),
-                      compare=not args.no_compare, settle=args.settle, band=os.environ.get("SIGNOFF_BAND"))
-    except (SimulationError, RecordError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    # the sweep and the mismatch draws read the figures from here
-    (work / "model.json").write_text(json.dumps(figures, indent=1) + "\n")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+
+    def figures():
+        result = run(work, environment["header"], environment["netlist"], float(environment["flo"]),
+                     compare=not args.no_compare, settle=args.settle, band=os.environ.get("SIGNOFF_BAND"))
+        # the sweep and the mismatch draws read the figures from here
+        (work / "model.json").write_text(json.dumps(result, indent=1) + "\n")
+        return result
+
+    return report("model", figures)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from proquad import sideband
-from proquad.record import RecordError, last_period, read_columns, record_path
+from proquad.record import RecordError, last_period, read_columns, record_path, report
 
 BOLTZMANN = 1.380649e-23
 LOAD_OHM = 100.0
@@ -401,14 +401,7 @@ def post(args):
     except KeyError:
         print("noise: no --flo and no SIGNOFF_FLO", file=sys.stderr)
         return 1
-    try:
-        figures, _, _ = estimate(Path(record_path(args.dir)), flo, temperature_of(args.temp))
-    except RecordError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return report("noise", lambda: estimate(Path(record_path(args.dir)), flo, temperature_of(args.temp))[0])
 
 
 def simulate(flo):
