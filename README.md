@@ -107,11 +107,12 @@ chain delivers, gives each path's gain, phase from gate to output, cubic term an
 mixer runs with the Q baseband of either sign tell the paths apart. The `model` bench
 (`proquad/model_bench.py`, a command bench) runs both, fits, and runs the sideband deck at the
 same LO to compare. Its records start 230 ns after the LO, because the LO buffers' bias settles
-for some 100 ns and the drift alone reads as an image near -64 dBc at tt.
+for some 100 ns. In the sign-off run above, the sideband deck at tt reads the image at
+0.6 GHz as -63.1 dBc after 30 ns and -65.9 dBc after 230 ns (schematic, extracted generator).
 
-The model agrees with the transistors to 1.3 and 0.6 dB at 0.6 and 1.8 GHz, and misses the
-specification's 2 dB at 1.0 and 1.1 GHz (5.1 and 2.5 dB), where the transistors' image is 72
-to 74 dBc down. That row is on the pending list after three attempts. `make sweep` fits the
+In the same sign-off run, the model agrees with the transistors to 1.3 and 0.6 dB at 0.6 and
+1.8 GHz, and misses the specification's 2 dB at 1.0 and 1.1 GHz (5.1 and 2.5 dB), where the
+transistors' image is 72 to 74 dBc down. That row is on the pending list after three attempts. `make sweep` fits the
 model every 50 MHz over the band at all five corners (`doc/model_sweep.rst`), and
 `make montecarlo` over 200 mismatch draws at tt at 0.6 and 1.8 GHz
 (`doc/model_montecarlo.rst`). Neither runs in CI.
