@@ -3,7 +3,7 @@
 CONFIG := signoff/proquad.toml
 PYTHON := python3
 
-.PHONY: all test sideband lo-chain mixer model harmonic crossings noise lo-range sweep montecarlo plots layout layout-png signoff ci clean
+.PHONY: all test sideband lo-chain mixer model harmonic crossings noise lo-range bb-range sweep montecarlo plots layout layout-png signoff ci clean
 
 all: test sideband
 
@@ -33,6 +33,9 @@ noise: layout
 
 lo-range: layout
 	$(PYTHON) -m proquad.lo_range
+
+bb-range: layout
+	$(PYTHON) -m proquad.bb_range
 
 # the model over the band and over mismatch, recorded in doc/ and never run by CI
 sweep: layout

@@ -2,27 +2,27 @@
 
 import argparse
 import csv
-import shutil
-import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from proquad import runs
 
 LIMITS = "signoff/crossings/crossings.limits.toml"
 OUT = Path("build/crossings")
 DOC = Path("doc/crossings.rst")
 
 # configuration, bench, LO frequencies (none for a bench without an LO)
+BAND_ENDS = (0.6e9, 1.8e9)
 BENCHES = [
-    ("signoff/crossings/proquad.toml", "lo_chain", (0.6e9, 1.8e9)),
-    ("signoff/crossings/proquad.toml", "mixer", (1.8e9,)),
-    ("signoff/crossings/proquad.toml", "sideband", (1.8e9,)),
+    ("signoff/crossings/proquad.toml", "lo_chain", BAND_ENDS),
+    ("signoff/crossings/proquad.toml", "mixer", BAND_ENDS),
+    ("signoff/crossings/proquad.toml", "sideband", BAND_ENDS),
     ("signoff/crossings/proquad.toml", "bias", ()),
     ("signoff/crossings/proquad.toml", "startup", ()),
     ("signoff/crossings/proquad.toml", "bias_loop", ()),
-    ("signoff/crossings/qgen.toml", "qgen", (0.6e9, 1.8e9)),
+    ("signoff/crossings/qgen.toml", "qgen", BAND_ENDS),
 ]
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -118,15 +118,8 @@ def read_rows(folder, corner, flo):
 def simulate(config, bench, corner, flo):
     """One run in its own folder, so any two runs can go at once."""
     folder = OUT / bench / (corner if flo is None else f"{corner}_{flo / 1e9:g}GHz")
-    shutil.rmtree(folder, ignore_errors=True)
-    command = ["signoff", "sim", "-j", "1", "--out", str(folder), config, bench,
-               "--corner", corner, "--samples", "0"]
-    if flo is not None:
-        command += ["--at", f"flo={flo:g}"]
-    done = subprocess.run(command, capture_output=True, text=True)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "signoff.log").write_text(done.stdout + done.stderr)
-    return collect(Run(bench, corner, flo), folder / "spec", (done.stdout + done.stderr).strip().splitlines())
+    call = runs.simulate(config, bench, folder, corner, at=[] if flo is None else [("flo", flo)])
+    return collect(Run(bench, corner, flo), folder / "spec", call.lines)
 
 
 def collect(run, folder, output):
@@ -141,13 +134,6 @@ def collect(run, folder, output):
         reasons = [line for line in output if "not measured" in line] or output[-1:] or ["no output"]
         run.note = reasons[0]
     return run
-
-
-def revision():
-    def git(*arguments):
-        return subprocess.run(["git", *arguments], capture_output=True, text=True, check=True).stdout.strip()
-    # the table's own earlier copy does not count as a change
-    return git("rev-parse", "--short", "HEAD"), bool(git("status", "--porcelain", "--", ".", f":!{DOC}"))
 
 
 def list_table(header, lines):
@@ -235,21 +221,21 @@ def cell(row):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=2, help="simulations at once")
+    parser.add_argument("--jobs", type=runs.job_count, default=2, help="simulations at once")
     args = parser.parse_args(argv)
 
-    commit, dirty = revision()
+    # the table's own earlier copy does not count as a change
+    commit, dirty = runs.revision(DOC)
     corners = tomllib.loads(Path(LIMITS).read_text())["corner"]
     benches = [(config, bench, flos) for config, bench, flos in BENCHES if bench in benches_of(config)]
     absent = [f"{bench} ({config})" for config, bench, _ in BENCHES if bench not in benches_of(config)]
 
     jobs = [(config, bench, corner["name"], flo)
             for config, bench, flos in benches for corner in corners for flo in flos or (None,)]
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        runs = list(pool.map(lambda job: simulate(*job), jobs))
-    DOC.write_text(render(corners, runs, absent, commit, dirty))
-    failed = sum(run.failure is not None for run in runs)
-    print(f"{len(runs)} runs, {failed} failed, written to {DOC}")
+    done = runs.pool(simulate, jobs, args.jobs)
+    DOC.write_text(render(corners, done, absent, commit, dirty))
+    failed = sum(run.failure is not None for run in done)
+    print(f"{len(done)} runs, {failed} failed, written to {DOC}")
     return 1 if failed else 0
 
 

@@ -1,16 +1,13 @@
 """The sideband bench over the LO drive level at every corner, into doc/lo_range.rst."""
 
 import argparse
-import json
 import math
 import re
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from proquad import sideband
+from proquad import runs, sideband
 from proquad.record import RecordError
 
 CONFIG = "signoff/proquad.toml"
@@ -118,12 +115,7 @@ def folder_of(corner, flo, level_dbm):
 
 def simulate(corner, flo, level_dbm):
     folder = folder_of(corner, flo, level_dbm)
-    command = ["signoff", "sim", "-j", "1", "--out", str(folder), CONFIG, "sideband",
-               "--corner", corner, "--samples", "0",
-               "--at", f"flo={flo:g}", "--at", f"lo_open={deck_value(level_dbm)}"]
-    done = subprocess.run(command, capture_output=True, text=True)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "signoff.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
+    runs.simulate(CONFIG, "sideband", folder, corner, at=[("flo", flo), ("lo_open", deck_value(level_dbm))])
     return collect(corner, flo, level_dbm, folder)
 
 
@@ -352,35 +344,25 @@ def figure_cell(figure, point):
     return f"**{value}**" if missed else value
 
 
-# revision of the runs
-
-def revision():
-    def git(*arguments):
-        return subprocess.run(["git", *arguments], capture_output=True, text=True, check=True).stdout.strip()
-    # the table's own earlier copy does not count as a change
-    return git("rev-parse", "--short", "HEAD"), bool(git("status", "--porcelain", "--", ".", f":!{DOC}"))
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--reuse", action="store_true", help="read the runs already in build/lo_range")
-    parser.add_argument("--jobs", type=int, default=2, help="simulations at once")
+    parser.add_argument("--jobs", type=runs.job_count, default=2, help="simulations at once")
     args = parser.parse_args(argv)
 
     jobs = [(corner, flo, level) for corner in CORNERS for flo in FLOS for level in LEVELS_DBM]
     if args.reuse:
-        if not REVISION.exists():
-            parser.error(f"no {REVISION}, so the runs' commit is unknown")
-        recorded = json.loads(REVISION.read_text())
-        commit, dirty = recorded["commit"], recorded["dirty"]
+        try:
+            commit, dirty = runs.stamped(REVISION)
+        except runs.RunError as error:
+            parser.error(str(error))
         found = [collect(*job, folder_of(*job)) for job in jobs]
         command = "python3 -m proquad.lo_range --reuse"
     else:
-        commit, dirty = revision()
-        OUT.mkdir(parents=True, exist_ok=True)
-        REVISION.write_text(json.dumps({"commit": commit, "dirty": dirty}) + "\n")
-        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            found = list(pool.map(lambda job: simulate(*job), jobs))
+        # the table's own earlier copy does not count as a change
+        commit, dirty = runs.revision(DOC)
+        runs.stamp(REVISION, commit, dirty)
+        found = runs.pool(simulate, jobs, args.jobs)
         command = "python3 -m proquad.lo_range"
 
     points = {(point.corner, point.flo, point.level_dbm): point for point in found}

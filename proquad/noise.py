@@ -3,14 +3,12 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from proquad import sideband
+from proquad import runs, sideband
 from proquad.record import RecordError, last_period, read_columns, record_path, report
 
 BOLTZMANN = 1.380649e-23
@@ -406,29 +404,18 @@ def post(args):
 
 def simulate(flo):
     folder = OUT / f"tt_{flo / 1e9:g}GHz"
-    command = ["signoff", "sim", "-j", "1", "--out", str(folder), CONFIG, "noise",
-               "--corner", "tt", "--samples", "0", "--at", f"flo={flo:g}"]
-    done = subprocess.run(command, capture_output=True, text=True)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "signoff.log").write_text(done.stdout + done.stderr)
-    runs = sorted((folder / "spec" / "noise").glob("tt_*"))
-    if done.returncode != 0 or len(runs) != 1:
-        raise NoiseError(f"signoff sim at {flo:g} Hz failed, see {folder / 'signoff.log'}")
-    return command, runs[0]
-
-
-def revision():
-    def git(*arguments):
-        return subprocess.run(["git", *arguments], capture_output=True, text=True, check=True).stdout.strip()
-    return git("rev-parse", "--short", "HEAD"), bool(git("status", "--porcelain", "--", ".", f":!{DOC}"))
+    call = runs.simulate(CONFIG, "noise", folder, "tt", at=[("flo", flo)])
+    found = sorted((folder / "spec" / "noise").glob("tt_*"))
+    if call.status != 0 or len(found) != 1:
+        raise NoiseError(f"signoff sim at {flo:g} Hz failed, see {call.log}")
+    return call.command, found[0]
 
 
 def table(args):
-    commit, dirty = revision()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = list(pool.map(simulate, TABLE_LOS))
+    commit, dirty = runs.revision(DOC)
+    done = runs.pool(simulate, [(flo,) for flo in TABLE_LOS], args.jobs)
     results = {}
-    for flo, (command, folder) in zip(TABLE_LOS, runs):
+    for flo, (command, folder) in zip(TABLE_LOS, done):
         results[flo] = (*estimate(folder, flo, temperature_of(27.0)), " ".join(command))
     DOC.write_text(render(results, commit, dirty))
     print(f"wrote {DOC}")
@@ -593,6 +580,7 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, default=None, help="temperature in C, default $SIGNOFF_TEMP")
     parser.add_argument("--table", action="store_true",
                         help="run the noise bench at tt, 1.8 and 0.6 GHz, and write doc/noise.rst")
+    parser.add_argument("--jobs", type=runs.job_count, default=2, help="simulations at once, with --table")
     args = parser.parse_args(argv)
     try:
         return table(args) if args.table else post(args)

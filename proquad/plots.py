@@ -3,7 +3,6 @@
 import argparse
 import csv
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from proquad import sideband  # noqa: E402
+from proquad import runs, sideband  # noqa: E402
 from proquad.record import RecordError, last_period  # noqa: E402
 
 CONFIG = "signoff/proquad.toml"
@@ -130,17 +129,12 @@ def histogram_plot(draws, path):
 
 
 def simulate_corners(jobs):
-    command = ["signoff", "sim", "-j", str(jobs), "--out", str(OUT), CONFIG, "sideband", "--corner",
-               ",".join(CORNERS), "--samples", "0"]
-    done = subprocess.run(command, capture_output=True, text=True)
-    OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / "signoff.log").write_text(done.stdout + done.stderr)
-    return " ".join(command)
+    return " ".join(runs.simulate(CONFIG, "sideband", OUT, CORNERS, cores=jobs).command)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=8)
+    parser.add_argument("--jobs", type=runs.job_count, default=8, help="simulations at once")
     parser.add_argument("--reuse", action="store_true", help="plot the sideband runs already in build/plots")
     args = parser.parse_args(argv)
     try:

@@ -4,13 +4,13 @@ into generated tables under doc/."""
 import argparse
 import json
 import math
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from proquad import runs
 
 CONFIG = "signoff/datasheet/model.toml"
 BENCH = "model_fit"
@@ -65,16 +65,10 @@ def read_point(out, point):
 def simulate(out, corner, flos, band, samples, jobs, reuse=False):
     """One signoff sim call for a corner, a band and a list of LOs, every point in its own folder.
     With reuse, the runs already in out are read again and nothing is simulated."""
-    command = ["signoff", "sim", "-j", str(jobs), "--out", str(out), CONFIG, BENCH, "--corner", corner,
-               "--samples", str(samples), "--at", "flo=" + ",".join(f"{flo:g}" for flo in flos),
-               "--at", f"band={band}"]
+    at = [("flo", list(flos)), ("band", band)]
     if reuse:
-        return " ".join(command)
-    shutil.rmtree(out, ignore_errors=True)
-    done = subprocess.run(command, capture_output=True, text=True)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "signoff.log").write_text(done.stdout + done.stderr)
-    return " ".join(command)
+        return " ".join(runs.sim_command(CONFIG, BENCH, out, corner, at, samples, jobs))
+    return " ".join(runs.simulate(CONFIG, BENCH, out, corner, at, samples, jobs).command)
 
 
 def collect(out, points):
@@ -111,13 +105,6 @@ def statistics(values, limits=LIMITS):
     for limit in limits:
         result[f"yield_{-limit:g}"] = float(np.mean(values <= limit))
     return result
-
-
-def revision():
-    def git(*arguments):
-        return subprocess.run(["git", *arguments], capture_output=True, text=True, check=True).stdout.strip()
-    doc_paths = [":!doc/model_sweep.*", ":!doc/model_montecarlo.*"]
-    return git("rev-parse", "--short", "HEAD"), bool(git("status", "--porcelain", "--", ".", *doc_paths))
 
 
 def provenance(command, commands, start):
@@ -233,7 +220,7 @@ def write_histogram_data(points, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("what", choices=("sweep", "montecarlo"))
-    parser.add_argument("--jobs", type=int, default=8, help="simulations at once, one thread each")
+    parser.add_argument("--jobs", type=runs.job_count, default=8, help="simulations at once, one thread each")
     parser.add_argument("--reuse", action="store_true", help="write the tables from the runs already in build/")
     args = parser.parse_args(argv)
 
@@ -246,7 +233,7 @@ def main(argv=None):
             parser.error(f"no revision of the earlier runs in {stamp}: {error}")
         start = (commit, changed == "changed")
     else:
-        start = revision()
+        start = runs.revision("doc/model_sweep.*", "doc/model_montecarlo.*")
         stamp.parent.mkdir(parents=True, exist_ok=True)
         stamp.write_text(f"{start[0]} {'changed' if start[1] else 'clean'}\n")
 

@@ -1,9 +1,10 @@
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from proquad import crossings
+from proquad import crossings, runs
 from proquad.crossings import ResultError, Run
 
 CASES = Path(__file__).parent / "cases" / "crossings"
@@ -117,3 +118,29 @@ def test_benches_follow_includes(tmp_path, monkeypatch):
     Path("top.toml").write_text('include = ["base.toml", "absent.toml"]\n[[bench]]\nname = "mixer"\n')
     assert crossings.benches_of("top.toml") == {"lo_chain", "mixer"}
     assert crossings.benches_of("absent.toml") == set()
+
+
+def test_every_bench_with_an_lo_runs_at_both_band_ends():
+    for _, bench, flos in crossings.BENCHES:
+        assert not flos or {0.6e9, 1.8e9} <= set(flos), bench
+
+
+def test_command_of_a_run(tmp_path, monkeypatch):
+    commands = []
+
+    def run(command, **_):
+        commands.append(command)
+        return subprocess.CompletedProcess(command, 1, "", "SIGNOFF ERROR: a crash\n")
+
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    monkeypatch.setattr(runs.subprocess, "run", run)
+    with_lo = crossings.simulate("signoff/crossings/proquad.toml", "mixer", "ff_hot_max", 0.6e9)
+    without = crossings.simulate("signoff/crossings/proquad.toml", "bias", "ss_cold_min", None)
+    assert commands == [
+        ["signoff", "sim", "-j", "1", "--out", str(tmp_path / "mixer" / "ff_hot_max_0.6GHz"),
+         "signoff/crossings/proquad.toml", "mixer", "--corner", "ff_hot_max", "--samples", "0", "--at", "flo=6e+08"],
+        ["signoff", "sim", "-j", "1", "--out", str(tmp_path / "bias" / "ss_cold_min"),
+         "signoff/crossings/proquad.toml", "bias", "--corner", "ss_cold_min", "--samples", "0"],
+    ]
+    assert with_lo.failure and with_lo.note == "SIGNOFF ERROR: a crash"
+    assert without.failure

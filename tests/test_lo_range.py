@@ -1,11 +1,12 @@
 import math
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from proquad import lo_range
+from proquad import lo_range, runs
 from proquad.lo_range import Point, Verdict
 from proquad.record import RecordError
 
@@ -79,6 +80,23 @@ def test_broken_run_fails(tmp_path, edit):
         shutil.copytree(folder / RUN, folder / "spec" / "sideband" / "tt_flo_6e8")
     point = lo_range.collect("tt", FLO, 6, folder)
     assert point.figures is None and point.failure
+
+
+def test_command_of_a_point(tmp_path, monkeypatch):
+    commands = []
+
+    def run(command, **_):
+        commands.append(command)
+        return subprocess.CompletedProcess(command, 1, "", "SIGNOFF ERROR: a crash\n")
+
+    monkeypatch.setattr(lo_range, "OUT", tmp_path)
+    monkeypatch.setattr(runs.subprocess, "run", run)
+    point = lo_range.simulate("ss_hot", 0.6e9, -4)
+    folder = tmp_path / "ss_hot_0.6GHz_-4dBm"
+    assert commands == [["signoff", "sim", "-j", "1", "--out", str(folder), "signoff/proquad.toml", "sideband",
+                         "--corner", "ss_hot", "--samples", "0", "--at", "flo=6e+08", "--at", "lo_open=0.39877"]]
+    assert (folder / "signoff.log").read_text().startswith(" ".join(commands[0]) + "\n")
+    assert point.figures is None and lo_range.judge(point).state == "failed"
 
 
 def test_missing_run_fails(tmp_path):

@@ -1,10 +1,11 @@
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from proquad import noise
+from proquad import noise, runs
 
 CASES = Path(__file__).parent / "cases"
 ROOM = 27.0
@@ -125,3 +126,19 @@ def test_switching_of_a_linear_pair():
 def test_switching_needs_whole_periods():
     with pytest.raises(noise.NoiseError):
         noise.switching(*switching_record(1.81e9, np.sign), 1.81e9)
+
+
+def test_table_run_without_a_result_fails(tmp_path, monkeypatch):
+    commands = []
+
+    def run(command, **_):
+        commands.append(command)
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(noise, "OUT", tmp_path)
+    monkeypatch.setattr(runs.subprocess, "run", run)
+    with pytest.raises(noise.NoiseError, match="failed"):
+        noise.simulate(1.8e9)
+    assert commands == [["signoff", "sim", "-j", "1", "--out", str(tmp_path / "tt_1.8GHz"),
+                         "signoff/datasheet/noise.toml", "noise", "--corner", "tt", "--samples", "0",
+                         "--at", "flo=1.8e+09"]]

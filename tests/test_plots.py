@@ -1,6 +1,8 @@
+import subprocess
+
 import pytest
 
-from proquad import plots
+from proquad import plots, runs
 from proquad.record import RecordError
 
 
@@ -27,3 +29,11 @@ def test_a_missing_csv_fails(tmp_path):
 def test_no_sideband_runs_fail(tmp_path):
     with pytest.raises(RecordError):
         plots.transistor_points(tmp_path)
+
+
+def test_corner_run_command(tmp_path, monkeypatch):
+    monkeypatch.setattr(plots, "OUT", tmp_path / "plots")
+    monkeypatch.setattr(runs.subprocess, "run", lambda command, **_: subprocess.CompletedProcess(command, 1, "", ""))
+    assert plots.simulate_corners(8) == (f"signoff sim -j 8 --out {tmp_path / 'plots'} signoff/proquad.toml sideband "
+                                         "--corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0")
+    assert (tmp_path / "plots" / "signoff.log").exists()

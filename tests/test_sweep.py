@@ -1,9 +1,10 @@
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from proquad import sweep
+from proquad import runs, sweep
 
 
 def test_statistics_of_known_draws():
@@ -67,3 +68,10 @@ def test_missing_point_is_listed_as_failed(tmp_path):
     assert points[0].figures is None and "no figures" in points[0].failure
     document = sweep.sweep_document(["signoff sim ..."], points, ("abc1234", False))
     assert "failed" in document and "at commit abc1234." in document
+
+
+def test_reuse_gives_the_command_and_runs_nothing(monkeypatch):
+    monkeypatch.setattr(runs.subprocess, "run", lambda *arguments, **options: pytest.fail("signoff was run"))
+    command = sweep.simulate(Path("build/sweep/tt_band_0"), "tt", [0.6e9, 0.65e9, 1.05e9], 0, 0, 8, reuse=True)
+    assert command == ("signoff sim -j 8 --out build/sweep/tt_band_0 signoff/datasheet/model.toml model_fit "
+                       "--corner tt --samples 0 --at flo=6e+08,6.5e+08,1.05e+09 --at band=0")
