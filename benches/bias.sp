@@ -14,7 +14,11 @@ ribias bench ibias 1meg
 vband band_gen 0 0
 rband band_gen band 1k
 
-xdut vdd 0 ibias band nbias ngm nswing nmix sel_lo sel_hi vcm qbias bias
+* en held high through the pad driver's resistance
+ven en_gen 0 {vdd}
+ren en_gen en 1k
+
+xdut vdd 0 ibias band en nbias ngm nswing nmix sel_lo sel_hi vcm qbias pwrdn bias
 
 * block-side line filters and measuring units
 xfnb nbias gate_nb 0 sky130_fd_pr__res_high_po w=0.35 l=20

@@ -9,7 +9,10 @@ ribias bench ibias 1meg
 vband band_gen 0 0
 rband band_gen band 1k
 
-xdut vdd 0 ibias band nbias ngm nswing nmix sel_lo sel_hi vcm qbias bias
+ven en_gen 0 {vdd}
+ren en_gen en 1k
+
+xdut vdd 0 ibias band en nbias ngm nswing nmix sel_lo sel_hi vcm qbias pwrdn bias
 
 * line loads as the blocks present them
 xfsw nswing gate_sw 0 sky130_fd_pr__res_high_po w=0.35 l=20

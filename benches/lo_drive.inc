@@ -23,7 +23,11 @@ rbqn bb_gen bb_qn 50
 vband band_gen 0 {band*vdd}
 rband band_gen band 1k
 
-xdut vdd 0 lo_in bb_ip bb_in bb_qp bb_qn band out_p out_n ibias proquad
+* en held high through the pad driver's resistance
+ven en_gen 0 {vdd}
+ren en_gen en 1k
+
+xdut vdd 0 lo_in bb_ip bb_in bb_qp bb_qn band en out_p out_n ibias proquad
 
 * PA driver input
 rload out_p out_n 100

@@ -20,7 +20,8 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 100u
 ribias vdd ibias 1meg
 vband band 0 0
-xbias vdd 0 ibias band nbias ngm nswing nmix sel_lo sel_hi vcm qbias bias
+ven en 0 {vdd}
+xbias vdd 0 ibias band en nbias ngm nswing nmix sel_lo sel_hi vcm qbias pwrdn bias
 
 * LO at the filter outputs: four phases at the filter common mode from the filter's
 * output resistance (two 1 kohm segments and the output switch), Q leading I by 90 degrees.
@@ -45,11 +46,11 @@ rbin bin_gen bb_in 50
 rbqp bqp_gen bb_qp 50
 rbqn bqn_gen bb_qn 50
 
-xbufi vdd 0 li_p li_n bi_p bi_n ngm nswing lo_buffer
-xbufq vdd 0 lq_p lq_n bq_p bq_n ngm nswing lo_buffer
+xbufi vdd 0 li_p li_n bi_p bi_n ngm nswing pwrdn lo_buffer
+xbufq vdd 0 lq_p lq_n bq_p bq_n ngm nswing pwrdn lo_buffer
 xmixi 0 bi_p bi_n bb_ip bb_in if_p if_n nmix qbias mixer
 xmixq 0 bq_p bq_n bb_qp bb_qn if_p if_n nmix qbias mixer
-xout vdd 0 if_p if_n out_p out_n nbias out_buffer
+xout vdd 0 if_p if_n out_p out_n nbias pwrdn out_buffer
 
 * PA driver input
 rload out_p out_n 100
