@@ -8,11 +8,18 @@ xenn pwrdn en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xenp pwrdn en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2x for equal edges
 xonn en_on pwrdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; drives the reference pull-ups only
 xonp en_on pwrdn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; 2x for equal edges
+* weak pull-down, five long devices in series: an open en powers the macro down, and a
+* driven high en sinks about 1 uA
+xenpd1 en vdd en_pd1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; 40 um of channel in all
+xenpd2 en_pd1 vdd en_pd2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; series segment
+xenpd3 en_pd2 vdd en_pd3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; series segment
+xenpd4 en_pd3 vdd en_pd4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; series segment
+xenpd5 en_pd4 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; series segment
 
 * bench current mirror, 20 uA a unit
 * Every tail in the macro is a whole number of these W=4 L=0.5 units.
 xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 100 uA from the bench, Vgs about 0.75 V
-xrnb ibias nbias vss sky130_fd_pr__res_high_po w=0.35 l=2.5   ; 2.5 kohm, isolates the pin from the bias line and recharges it in some 50 ns
+xrnb ibias nbias vss sky130_fd_pr__res_high_po w=0.35 l=2.5   ; 2.5 kohm, isolates the pin from the bias line, and takes the bench current into xpdnb in power-down
 xcnb nbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30          ; 1.8 pF
 xpdnb nbias pwrdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; takes the bench current through xrnb in power-down
 
@@ -52,10 +59,10 @@ xswbot1 swing_ref swing_div2 vss sky130_fd_pr__res_high_po w=0.35 l=30 ; equal s
 xswbot2 swing_div2 swing_div3 vss sky130_fd_pr__res_high_po w=0.35 l=30 ; equal segment
 xswbot3 swing_div3 vss vss sky130_fd_pr__res_high_po w=0.35 l=30 ; equal segment
 xswtail swing_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one unit, 20 uA, slews the PMOS gates down from vdd in some 300 ns at turn-on
-xswa swing_mirror swing_sense swing_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion, keeps the tail saturated at ss_cold
+xswa swing_mirror swing_sense swing_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; moderate inversion at 10 uA, low Vgs keeps the tail saturated at ss_cold
 xswb swing_gate swing_ref swing_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xswa
-xswla swing_mirror swing_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; amplifier load
-xswlb swing_gate swing_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xswla
+xswla swing_mirror swing_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; amplifier load, wide so xswa keeps its Vds at ss_cold
+xswlb swing_gate swing_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches xswla
 xsws swing_sense swing_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 40 uA into the resistor, short so the amplifier slews a small gate at turn-on
 xswr swing_sense vss vss sky130_fd_pr__res_high_po w=1 l=81.5 ; 27 kohm, the R of vdd/R
 xswcc swing_gate swing_zero sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF Miller
@@ -76,8 +83,8 @@ xmxbot3 mix_div3 vss vss sky130_fd_pr__res_high_po w=0.35 l=30 ; equal segment
 xmxtail mix_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xswtail
 xmxa mix_mirror mix_sense mix_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xswa
 xmxb mix_gate mix_ref mix_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xmxa
-xmxla mix_mirror mix_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; amplifier load
-xmxlb mix_gate mix_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xmxla
+xmxla mix_mirror mix_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; amplifier load, as xswla
+xmxlb mix_gate mix_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches xmxla
 xmxs mix_sense mix_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 40 uA into the resistor, short so the amplifier slews a small gate at turn-on
 xmxr mix_sense vss vss sky130_fd_pr__res_high_po w=1 l=81.5 ; 27 kohm
 xmxcc mix_gate mix_zero sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF Miller

@@ -93,11 +93,80 @@ Model agreement (``model.irr_error_db``, within 2 dB at 0.6, 1.0, 1.1 and 1.8 GH
    while the model went to -73.8 dBc, so the sideband deck itself is still settling at that
    level. The row stays open with its figure from the sign-off run.
 
+   4. Records settled by the sink filter change (section "Settling after the LO starts"
+      below), with the bench at the decks' own 30 ns: 8.5, 25.9, 17.3 and 1.9 dB (model
+      -73.4, -95.1, -86.4 and -52.2 dBc against -64.9, -69.1, -69.1 and -54.1 dBc). At
+      130 ns: 0.8, 3.8, 2.4 and 0.5 dB. At 230 ns: 0.2 to 0.9 dB, met at all four LOs
+      (``signoff sim`` of the model bench at tt, schematic with the extracted generator).
+
+   The settling rows hold the sideband deck's 30 ns record to -66 dBc, which keeps a -42 dBc
+   image to 0.5 dB. The model is compared where the transistors reject the image by 65 to
+   73 dBc, so 2 dB there is a change of about -80 dBc, and the block benches' own records
+   (the LO chain's phase at the quad gates and the mixer paths' phase) move by more than
+   that over the first 200 ns. First-order quadrature error takes one phase and one gain per
+   path, so it cannot tell a bench that is still settling from a real phase error of 0.01
+   degree. The bench keeps 230 ns of settling before every record, and the row is met.
+
    The single-path runs of attempt 1 gave a real cubic term near -0.35 per V2. In the
    two-sign split the third order tones lie 90 degrees from the fundamental's phase, so in
    SSB operation CIM3 is not the pair's compression seen in a DSB run. The complex term
    reproduces the mixer bench's CIM3 to 0.3 dB, which a real term fitted from DSB runs did
    only at 1.8 GHz (-44.4 against -43.3 dBc, and -41.7 against -48.6 dBc at 0.6 GHz).
+
+Settling after the LO starts
+----------------------------
+
+- The sideband deck records 30 ns after the LO starts. Run on to 480 ns (tt, 1.8 GHz), the
+  image phasor of that record differed from one taken 400 ns later by -61.9 dBc of the
+  wanted sideband, the CIM3 phasor by -62.0 dBc, and at ss_hot by -62.8 and -61.2 dBc, with
+  the wanted sideband 0.039 dB off. The LO buffers' bias1 fell 15 to 22 mV and settled with
+  about 100 ns, and both sink gate nodes rose 3.4 to 5 mV. Runs with one node held by an
+  ideal source (exploration only) split the cause: bias1 held changed nothing, the two sink
+  gate nodes held gave -84 and -92 dBc. The bias1 shift is common mode to every pair.
+- Cause: when the LO starts, the limiting tails t5 and t6 rise 0.1 to 0.25 V and push
+  charge through the sinks' Cgd into sink_gm and sink_sw, which then settle with their
+  filters (20 kohm into 4 and 2.7 pF).
+- Fix: each filter keeps its corner with a third of the resistance and three times the
+  capacitance, so the same charge moves the node a third as far. A MIM trial gave -71.6 and
+  -71.0 dBc at tt. The added capacitance is NMOS gate (1000 and 640 um2 a buffer), which
+  sits in inversion at the line's Vgs at every corner and takes about 40% of a MIM's
+  charge at turn-on. Settling bench now: -69.3 dBc image (tt, 1.8 GHz), -70.2 dBc CIM3 and
+  0.015 dB (ss_hot, 1.8 GHz).
+
+Power-down and turn-on
+----------------------
+
+- The first turn-on bench read a power-down current of 45 mA and a turn-on of 0 ns: the
+  shared drive include set ``en_rise=0`` after the deck's own ``en_rise=300n``, so en was
+  high from the start. The default now lives in each deck, and the turn-on measure fails
+  when the wanted sideband is already there in the baseband period before en rises.
+- With every bias line pulled to zero in power-down, the first turn-on took longer than
+  the 1.25 us record at ss_cold (the output appeared about 850 ns after en rose) and about
+  1.05 us at ff_hot. A run of the macro with no LO showed the order: nbias recharging the
+  balun and follower sink filters through 10 kohm (some 400 ns), the vdd/R loop amplifiers
+  slewing their 2.7 pF PMOS gates down from vdd on 4 uA, the constant-gm line charging the
+  buffers' larger sink filters from 24 uA, and the buffers' 36 kohm bias1 divider
+  recharging 3.3 pF of coupling capacitors a side.
+- A 40 uA loop tail slewed faster but put the loop amplifier's input pair in triode at
+  ss_cold, where the loop lost regulation (the swing line at 170 uA a unit). Kept: one
+  20 uA unit, the loop PMOS at W = 60 um, L = 0.5 um (a quarter of the gate area), their
+  line copies at twice the current into four-unit diodes, the constant-gm copy at four
+  times the core into a four-unit diode, xrnb at 2.5 kohm, the balun and follower sink
+  filters at 5 kohm (their noise stays at baseband, away from the output band), and the
+  bias1 divider at 12 over 38 kohm. Turn-on is then 860 ns at ss_cold and 710 ns at ff_hot
+  (1.8 GHz), inside the 1 us row. The last part is the image settling with the sink filters'
+  time constant near 90 ns, which the LO kick needs, so the 200 ns aim is not met.
+
+Quad gate bias
+--------------
+
+- At ff, 1.98 V, 85 C, low passives and 0.6 GHz the quads' Vds - Vdsat at the LO zero
+  crossing was -0.0045 V with qbias at 0.94 vdd, because the load drop is 0.29 vdd while
+  qbias keeps 0.94 of it. qbias now comes from a divider that returns through a two-unit
+  NMOS diode. A ratio of 0.9 with a 20 um header moved the margin to 0.0056 V only, because
+  the diode's Vgs is near 0.75 V there and the header took 9% of the top resistor. With
+  0.88 and a 60 um header: 0.011 V there, and the baseband pair keeps 0.026 V at ss,
+  1.62 V, 85 C, low passives (mixer bench).
 
 LO balun
 --------

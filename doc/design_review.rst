@@ -259,3 +259,117 @@ tracking within 1.5%; the quad swing at the lowest nswing corner; stage 1 and st
 headroom; the follower stack at ss_cold; the MIM terminals of the output coupling. The
 quad margin at ff, 1.98 V, 85 C was left unsettled; with qbias at 0.94 vdd the mixer bench
 gives 0.007 V there (crossings run).
+
+Review of the signed-off design
+-------------------------------
+
+The signed-off design was run with its sideband record after 30, 230 and 430 ns, at LOs
+between the test points, at other LO levels and at crossings, and one reviewer ran it by
+simulation at points a user will apply. Its figures are those of the signed-off design
+(schematic, extracted generator). The power-down pin, the settling fix and the new qbias
+law came from these cases, and were reviewed before they were built (next section).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The decks record 30 ns after the LO starts while the LO buffers' bias nodes move for
+       more than 400 ns. At tt and 1.0 GHz the image read -64.4 dBc at 30 ns and -74.7 dBc
+       at 430 ns, at tt and 1.8 GHz CIM3 read -43.3 and -42.5 dBc, and the nominal LO
+       leakage at 30 ns was the transient itself. The model's agreement could not close
+       while its reference moved.
+     - high
+     - The LO kicks the buffers' sink gate nodes through the limiting tails. Each sink
+       filter keeps its corner with a third of the resistance and three times the
+       capacitance, so the kick is a third as large. No filter was shortened.
+     - ``settle_image``, ``settle_cim3`` and ``settle_usb`` (settling bench at tt, ss_hot
+       and ff_hot, 0.6 and 1.8 GHz); ``model_agreement``.
+   * - D2
+     - At ff, 1.98 V, 85 C, low passives and 0.6 GHz ``mixer.quad_margin_v`` was
+       -0.0045 V. The crossings run took that crossing at 1.8 GHz only.
+     - medium
+     - qbias is 0.88 vdd plus 0.12 of an NMOS diode's Vgs, so it rises more slowly than
+       vdd and follows Vth. The crossings run takes every bench with an LO at 0.6 and
+       1.8 GHz.
+     - ``mixer_quad_headroom`` at the ff_hot_max crossing at both LOs in
+       ``doc/crossings.rst``; ``mixer_headroom`` at ss_hot and ss_hot_low.
+   * - D3
+     - The out_p/out_n DC level ran from 0.461 V (ss_cold) to 0.863 V (ff_cold), and the
+       pin table gave only about 0.65 V at tt.
+     - medium
+     - The sideband bench prints the output common mode, and the pin table and datasheet
+       give it per corner with the AC coupling a PA driver needs.
+     - ``sideband.out_cm_v`` in the sign-off run; read.
+   * - D4
+     - The baseband pairs left saturation above about +55 mV of common mode at ss_hot and
+       0.6 GHz, and CIM3 reached -36.5 dBc at 500 mV peak differential at ff_cold and
+       1.8 GHz. The rows held at ±100 mV.
+     - medium
+     - A recorded run of the baseband common mode (±100 mV) and amplitude (up to 500 mV
+       peak differential) at the five corners at 0.6 and 1.8 GHz, in the datasheet. It shares
+       one runner module with the LO drive run and the other recorded runs.
+     - ``make bb-range`` (``doc/bb_range.rst``).
+   * - D5
+     - The model bench's 230 ns records, run for its row and again for its planted fault,
+       took most of CI (spec 1620 s and faults 852 s in a loaded run).
+     - medium
+     - The decks' own records are settled to the settling rows, but the model is compared
+       on images 65 to 73 dBc down, which the 30 ns records do not resolve (8 to 26 dB of
+       error, against 0.2 to 0.9 dB at 230 ns). The model bench keeps 230 ns and the CI
+       time is given in the closing note of each landing.
+     - CI time; ``model_agreement``.
+
+Review of the settling, power-down and qbias change
+---------------------------------------------------
+
+The change (sink filters with three times the capacitance, the en pin with headers and
+pull-downs, and the qbias law) was read by one reviewer with the specification, the plan,
+the earlier reviews and the change. It worked power-down current, node states, turn-on
+charge and time constants, header resistance, the qbias law and the settling fix by
+numpy arithmetic on the kit's parameters and on the runs already made, and ran no
+simulation. It found the two cases below. The changes made for them were read again by a
+second reviewer (next table).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Turn-on took longer than 1 us. At ss_cold the output appeared about 850 ns after en
+       rose and was still moving at the end of the record, and at ff_hot it settled at
+       about 1.05 us. The extra sink filter charge (7.2 against 3.4 pC to threshold at
+       ss_cold, from 24 uA) and the buffers' 44 kohm bias1 divider recharging about 5.5 pC
+       of coupling capacitors a buffer (time constant 218 ns at ss_cold) paced it.
+     - high
+     - Constant-gm copy at four times the core current, loop PMOS with a quarter of the
+       gate area and line copies at twice the current, bias1 divider at 12 over 38 kohm,
+       xrnb at 2.5 kohm, balun and follower sink filters at 5 kohm. The turn-on measure
+       fails when the output is there before en rises.
+     - ``turn_on`` at ss_cold and ff_hot; ``turn_on_aim`` (stretch).
+   * - P2
+     - The first qbias law (0.9 vdd with a 20 um header) lowered qbias by 5 to 8 mV at
+       ff, 1.98 V, 85 C instead of the 24 mV claimed, because the diode's Vgs is near 0.76 V
+       there and the header was 9% of the top resistor. D2 moved only to about +0.005 V.
+     - medium
+     - Ratio 0.88 and a 60 um header: 0.011 V of quad margin at D2, 0.026 V of pair margin
+       at ss, 1.62 V, 85 C, low passives.
+     - ``mixer_quad_headroom`` and ``mixer_headroom`` at the crossings.
+
+Checked and found sound in that review: 1.35 uA from vdd at ff_hot with en low, every node
+defined in power-down with nothing fighting, the core's restart after a power-down
+(``startup_en``), loop phase margin, header drops against every bias margin, the NMOS
+filter capacitors in inversion at every corner (0.14 to 0.3 V above their threshold), the
+filter resistor noise at the sink node at 20 MHz (0.97 against 1.75 nV/sqrt(Hz)), and the
+settling rows. Not checked: mismatch, settling at ss_cold and ff_cold, turn-on at 0.6 GHz,
+supply ramps with en low, and en floating.
