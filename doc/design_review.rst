@@ -373,3 +373,51 @@ filter capacitors in inversion at every corner (0.14 to 0.3 V above their thresh
 filter resistor noise at the sink node at 20 MHz (0.97 against 1.75 nV/sqrt(Hz)), and the
 settling rows. Not checked: mismatch, settling at ss_cold and ff_cold, turn-on at 0.6 GHz,
 supply ramps with en low, and en floating.
+
+Review of the turn-on changes
+-----------------------------
+
+The changes made for P1 and P2 were read by a second reviewer with the same documents, by
+numpy arithmetic on the kit's parameters and on operating points of runs already made, with
+no simulation of its own. It found the three low-severity cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - With the loop amplifier tail at 20 uA, the mirror-side input device xswa (and xmxa)
+       had 0.056 V of Vds at ss_cold, in moderate inversion, because the 4 um PMOS load
+       needed 1.34 V of Vsg. The reference offset grew to 8.8 mV (0.9%) there.
+     - low
+     - The PMOS loads are 16 um wide in both loops. The law reads 0.2938 at ss_cold
+       (0.2963 before) and the phase margin stays at 86.9 degrees or more.
+     - ``bias_swing_law``, ``bias_mix_law``, ``loop_swing_pm``, ``loop_mix_pm`` at the
+       five corners.
+   * - Q2
+     - en reached only an inverter's gates, so an open en left the macro on, off or
+       half-biased, and at mid-rail the inverter alone drew tens of uA.
+     - low
+     - A weak pull-down of five long NMOS in series holds an open en low (the macro
+       powered down). A driven-high en sinks about 1 uA.
+     - read; pin table.
+   * - Q3
+     - The turn-on, power-down and bias figures quoted for the change came from trial runs
+       before the last qbias edit, and ss_hot and ff_cold had not been run for the bias
+       rows. The vdd/R law extrapolated to about 0.306 at ff_cold against 0.308.
+     - low
+     - Every figure in the README and datasheet comes from one sign-off run of the
+       committed design. The bias bench reads a law of 0.2999 at ff_cold.
+     - the sign-off run named in the README.
+
+Checked and found sound in that review: 40.8 mA at tt, the bias block at 490 to 700 uA,
+every vdd path in power-down behind an off device, the core's restart after a 50 ns
+power-down, sink_gm and the mixer sink gate as the last nodes to settle at turn-on (within
+1 mV some 900 ns after en at ss_cold), the shorter balun, follower and xrnb filters
+driving only common-mode gates, and the line copies shared by I and Q. Not checked: supply
+ripple, turn-on at 0.6 GHz and at crossings, and power-down at 1.98 V, 85 C.

@@ -1,24 +1,14 @@
 """The sideband bench over the baseband common mode and amplitude at every corner, into doc/bb_range.rst."""
 
-import argparse
-import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from proquad import runs, sideband
-from proquad.record import RecordError
+from proquad import ranges, runs
+from proquad.ranges import BENCH, CONFIG, CORNERS, FLOS, Figure, list_table
 
-CONFIG = "signoff/proquad.toml"
-BENCH = "sideband"
 OUT = Path("build/bb_range")
-REVISION = OUT / "revision.json"
 DOC = Path("doc/bb_range.rst")
-
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
-FLOS = (0.6e9, 1.8e9)
-FBB = 20e6
 
 # the deck's own defaults, which the other sweep keeps
 BB_CM = 1.13
@@ -32,34 +22,6 @@ SWEEPS = {
 }
 TITLES = {"bb_cm": "Common mode", "bb_peak": "Amplitude"}
 
-
-@dataclass(frozen=True)
-class Figure:
-    name: str
-    unit: str
-    maximum: float | None = None
-    minimum: float | None = None
-
-    @property
-    def judged(self):
-        return self.maximum is not None or self.minimum is not None
-
-    @property
-    def limit(self):
-        if self.maximum is not None:
-            return f"at most {self.maximum:g} {self.unit}"
-        if self.minimum is not None:
-            return f"at least {self.minimum:g} {self.unit}"
-        return "printed only"
-
-    def misses(self, value):
-        return ((self.maximum is not None and value > self.maximum)
-                or (self.minimum is not None and value < self.minimum))
-
-    def worst(self, values):
-        return min(values) if self.minimum is not None else max(values)
-
-
 FIGURES = (
     Figure("irr_dbc", "dBc", maximum=-30),
     Figure("cim3_dbc", "dBc", maximum=-35),
@@ -69,21 +31,13 @@ FIGURES = (
 
 
 @dataclass
-class Point:
-    corner: str
-    flo: float
+class Point(ranges.Point):
     name: str
     value: float
-    figures: dict | None = None
-    failure: str | None = None
 
     @property
-    def key(self):
-        return self.corner, self.flo, self.name, self.value
-
-    @property
-    def place(self):
-        return f"{self.corner} at {self.flo / 1e9:g} GHz"
+    def label(self):
+        return f"{self.place}, {setting(self.name, self.value)}"
 
 
 def deck_value(value):
@@ -118,53 +72,16 @@ def simulate(corner, flo, name, value):
 
 
 def collect(corner, flo, name, value, folder):
-    """A point measured from its folder. A call that signoff did not finish fails, even with a record."""
-    point = Point(corner, flo, name, value)
-    try:
-        runs.recorded(folder).check()
-        point.figures = read_figures(folder, flo, name, value)
-    except RecordError as error:
-        point.failure = str(error)
-    return point
-
-
-def read_figures(folder, flo, name, value):
-    """Sideband figures measured from the run's own record, once the deck is seen to hold the point."""
-    found = sorted((folder / "spec" / BENCH).glob("*/"))
-    if len(found) != 1:
-        raise RecordError(f"{folder} holds {len(found)} sideband runs, not one")
-    run = found[0]
-
-    try:
-        deck = (run / "run.sp").read_text()
-        qgen = (folder / "netlists" / "qgen.spice").read_text()
-    except OSError as error:
-        raise RecordError(f"cannot read {error.filename}: {error.strerror}") from error
-
-    # The deck's own defaults come earlier in run.sp than the values signoff sets, and the last one wins.
+    """A point measured from its folder, once signoff finished the call and the deck holds the point."""
     wanted = {name: value, "flo": flo, **{other: default for other, default in DEFAULTS.items() if other != name}}
-    for parameter, expected in wanted.items():
-        given = re.findall(rf"^\.param {parameter}=(\S+)$", deck, re.MULTILINE)
-        try:
-            received = float(given[-1]) if given else math.nan
-        except ValueError:
-            received = math.nan
-        if not math.isclose(received, expected, rel_tol=1e-9):
-            raise RecordError(f"{run / 'run.sp'} does not set {parameter}={expected:g}")
-    if "extracted" not in qgen.partition("\n")[0]:
-        raise RecordError(f"{folder} did not simulate the extracted quadrature generator")
-
-    figures = sideband.measure(*sideband.read_record(run / "sideband.txt"), flo, FBB)
-    if not all(math.isfinite(number) for number in figures.values()):
-        raise RecordError(f"{run} gives a figure that is not finite")
-    return figures
+    return ranges.collect(Point(corner, flo, name, value), folder, wanted, finished=True)
 
 
 # verdicts
 
 def missed(point):
     """The judged figures that a measured point misses."""
-    return [figure for figure in FIGURES if figure.judged and figure.misses(point.figures[figure.name])]
+    return [figure for figure in FIGURES if figure.missed_by(point)]
 
 
 def state(point):
@@ -175,42 +92,18 @@ def state(point):
 
 def worst(points, figure, name, value):
     """The worst measured value of a figure at one setting over the corners and LOs, and its point."""
-    measured = [point for point in points.values()
-                if (point.name, point.value) == (name, value) and point.figures]
-    if not measured:
-        return None, None
-    number = figure.worst([point.figures[figure.name] for point in measured])
-    return number, next(point for point in measured if point.figures[figure.name] == number)
+    return ranges.worst(figure, [point for point in points.values() if (point.name, point.value) == (name, value)])
 
 
 # table
-
-def list_table(header, lines):
-    text = [".. list-table::", "   :header-rows: 1", ""]
-    for line in [header, *lines]:
-        text += [f"   * - {line[0]}", *(f"     - {cell}".rstrip() for cell in line[1:])]
-    return text + [""]
-
-
-def figure_cell(figure, point):
-    if point is None or point.failure:
-        return "failed"
-    number = f"{point.figures[figure.name]:.2f}"
-    return f"**{number}**" if figure.judged and figure.misses(point.figures[figure.name]) else number
-
 
 def column(name, value):
     return f"{differential_mv(value)} mV" if name == "bb_peak" else f"{value:g} V"
 
 
 def render(points, command, commit, dirty):
-    tree = "with uncommitted changes" if dirty else "with no uncommitted changes"
     cm, peak = SWEEPS["bb_cm"], SWEEPS["bb_peak"]
-    text = [
-        f".. Generated by {command}, from runs started at commit {commit} {tree}.",
-        ".. Figures from the schematic with the extracted quadrature generator (signoff sim, sideband bench).",
-        ".. Edit proquad/bb_range.py and regenerate, never this file.",
-        "",
+    text = ranges.preamble("proquad/bb_range.py", command, commit, dirty) + [
         "Baseband range",
         "==============",
         "",
@@ -256,7 +149,7 @@ def render(points, command, commit, dirty):
         for figure in FIGURES:
             heading = f"{figure.name} ({figure.unit})"
             lines = [[corner, f"{flo / 1e9:g}",
-                      *(figure_cell(figure, points.get((corner, flo, name, value))) for value in values)]
+                      *(ranges.figure_cell(figure, points.get((corner, flo, name, value))) for value in values)]
                      for corner in CORNERS for flo in FLOS]
             text += [heading, "~" * len(heading), ""]
             text += list_table(["corner", "LO (GHz)", *(column(name, value) for value in values)], lines)
@@ -264,45 +157,20 @@ def render(points, command, commit, dirty):
     ordered = [points.get(job, Point(*job, failure="not run")) for job in every_job()]
     text += ["Missed points", "-------------", ""]
     misses = [(point, figure) for point in ordered if not point.failure for figure in missed(point)]
-    lines = [f"- {point.place}, {setting(point.name, point.value)}: ``{figure.name}`` "
+    lines = [f"- {point.label}: ``{figure.name}`` "
              f"{point.figures[figure.name]:.2f} {figure.unit}, {figure.limit}" for point, figure in misses]
     text += (lines or ["None."]) + [""]
 
     text += ["Failed points", "-------------", ""]
     failures = [point for point in ordered if point.failure]
-    text += [f"- {point.place}, {setting(point.name, point.value)}: {point.failure}" for point in failures]
+    text += [f"- {point.label}: {point.failure}" for point in failures]
     if not failures:
         text.append("None.")
     return "\n".join(text) + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--reuse", action="store_true", help="read the runs already in build/bb_range")
-    parser.add_argument("--jobs", type=runs.job_count, default=2, help="simulations at once")
-    args = parser.parse_args(argv)
-
-    jobs = every_job()
-    if args.reuse:
-        try:
-            commit, dirty = runs.stamped(REVISION)
-        except runs.RunError as error:
-            parser.error(str(error))
-        found = [collect(*job, folder_of(*job)) for job in jobs]
-        command = "python3 -m proquad.bb_range --reuse"
-    else:
-        # the table's own earlier copy does not count as a change
-        commit, dirty = runs.revision(DOC)
-        runs.stamp(REVISION, commit, dirty)
-        found = runs.pool(simulate, jobs, args.jobs)
-        command = "python3 -m proquad.bb_range"
-
-    DOC.write_text(render({point.key: point for point in found}, command, commit, dirty))
-    failed = [point for point in found if point.failure]
-    for point in failed:
-        print(f"{point.place}, {setting(point.name, point.value)}: failed, {point.failure}", file=sys.stderr)
-    print(f"{DOC}: {len(found) - len(failed)} of {len(found)} points measured")
-    return 1 if failed else 0
+    return ranges.main(sys.modules[__name__], argv)
 
 
 if __name__ == "__main__":

@@ -1,56 +1,19 @@
 """The sideband bench over the LO drive level at every corner, into doc/lo_range.rst."""
 
-import argparse
-import math
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from proquad import runs, sideband
-from proquad.record import RecordError
+from proquad import ranges, runs
+from proquad.ranges import BENCH, CONFIG, CORNERS, FLOS, Figure, list_table
 
-CONFIG = "signoff/proquad.toml"
 OUT = Path("build/lo_range")
-REVISION = OUT / "revision.json"
 DOC = Path("doc/lo_range.rst")
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
-FLOS = (0.6e9, 1.8e9)
 LEVELS_DBM = (-6, -4, -2, 0, 2, 4, 6)
-FBB = 20e6
 
 # open-circuit peak of a 50 ohm source at 0 dBm available, as the bench's lo_open
 LO_OPEN_0DBM = 0.632
-
-
-@dataclass(frozen=True)
-class Figure:
-    name: str
-    unit: str
-    maximum: float | None = None
-    minimum: float | None = None
-    corners: tuple = CORNERS
-
-    @property
-    def judged(self):
-        return self.maximum is not None or self.minimum is not None
-
-    @property
-    def limit(self):
-        if self.maximum is not None:
-            return f"at most {self.maximum:g} {self.unit}"
-        if self.minimum is not None:
-            return f"at least {self.minimum:g} {self.unit}"
-        return "printed only"
-
-    def misses(self, value):
-        return ((self.maximum is not None and value > self.maximum)
-                or (self.minimum is not None and value < self.minimum))
-
-    def worst(self, values):
-        return min(values) if self.minimum is not None else max(values)
-
 
 FIGURES = (
     Figure("irr_dbc", "dBc", maximum=-30),
@@ -62,16 +25,12 @@ FIGURES = (
 
 
 @dataclass
-class Point:
-    corner: str
-    flo: float
+class Point(ranges.Point):
     level_dbm: int
-    figures: dict | None = None
-    failure: str | None = None
 
     @property
-    def place(self):
-        return f"{self.corner} at {self.flo / 1e9:g} GHz"
+    def label(self):
+        return f"{self.place}, {dbm(self.level_dbm)} dBm"
 
 
 @dataclass
@@ -111,54 +70,22 @@ def folder_of(corner, flo, level_dbm):
     return OUT / f"{corner}_{flo / 1e9:g}GHz_{dbm(level_dbm)}dBm"
 
 
+def every_job():
+    return [(corner, flo, level) for corner in CORNERS for flo in FLOS for level in LEVELS_DBM]
+
+
 # one point
 
 def simulate(corner, flo, level_dbm):
     folder = folder_of(corner, flo, level_dbm)
-    runs.simulate(CONFIG, "sideband", folder, corner, at=[("flo", flo), ("lo_open", deck_value(level_dbm))])
+    runs.simulate(CONFIG, BENCH, folder, corner, at=[("flo", flo), ("lo_open", deck_value(level_dbm))])
     return collect(corner, flo, level_dbm, folder)
 
 
 def collect(corner, flo, level_dbm, folder):
-    point = Point(corner, flo, level_dbm)
-    try:
-        point.figures = read_figures(folder, flo, level_dbm)
-    except RecordError as error:
-        point.failure = str(error)
-    return point
-
-
-def read_figures(folder, flo, level_dbm):
-    """Sideband figures measured from the run's own record, and the power that the deck printed."""
-    runs = sorted((folder / "spec" / "sideband").glob("*/"))
-    if len(runs) != 1:
-        raise RecordError(f"{folder} holds {len(runs)} sideband runs, not one")
-    run = runs[0]
-
-    # the level must have reached the deck, whose own default comes earlier in run.sp
-    try:
-        deck = (run / "run.sp").read_text()
-        log = (run / "run.log").read_text()
-        qgen = (folder / "netlists" / "qgen.spice").read_text()
-    except OSError as error:
-        raise RecordError(f"cannot read {error.filename}: {error.strerror}") from error
-    given = re.findall(r"^\.param lo_open=(\S+)$", deck, re.MULTILINE)
-    if not given or not math.isclose(float(given[-1]), float(deck_value(level_dbm)), rel_tol=1e-9):
-        raise RecordError(f"{run / 'run.sp'} does not set lo_open={deck_value(level_dbm)}")
-    if "extracted" not in qgen.partition("\n")[0]:
-        raise RecordError(f"{folder} did not simulate the extracted quadrature generator")
-
-    figures = sideband.measure(*sideband.read_record(run / "sideband.txt"), flo, FBB)
-    power = re.findall(r"^power_mw\s*=\s*(\S+)\s*$", log, re.MULTILINE)
-    if len(power) != 1:
-        raise RecordError(f"{run / 'run.log'} prints power_mw {len(power)} times")
-    try:
-        figures["power_mw"] = float(power[0])
-    except ValueError as error:
-        raise RecordError(f"{run / 'run.log'} prints power_mw = {power[0]}") from error
-    if not all(math.isfinite(value) for value in figures.values()):
-        raise RecordError(f"{run} gives a figure that is not finite")
-    return figures
+    """A point measured from its folder, with the power that the deck prints in its log."""
+    wanted = {"lo_open": float(deck_value(level_dbm))}
+    return ranges.collect(Point(corner, flo, level_dbm), folder, wanted, printed=("power_mw",))
 
 
 # verdicts and ranges
@@ -169,9 +96,7 @@ def judge(point):
         return Verdict("failed", ["not run"])
     if point.failure:
         return Verdict("failed", [f"{point.place}: {point.failure}"])
-    missed = [f"{figure.name} {point.figures[figure.name]:.2f}" for figure in FIGURES
-              if figure.judged and point.corner in figure.corners
-              and figure.misses(point.figures[figure.name])]
+    missed = [f"{figure.name} {point.figures[figure.name]:.2f}" for figure in FIGURES if figure.missed_by(point)]
     return Verdict("misses", missed) if missed else Verdict("holds")
 
 
@@ -181,7 +106,7 @@ def combine(points, level):
     for corner in CORNERS:
         for flo in FLOS:
             verdict = judge(points.get((corner, flo, level)))
-            place = f"{corner} at {flo / 1e9:g} GHz"
+            place = ranges.place(corner, flo)
             verdicts.append(Verdict(verdict.state, [f"{place}: {reason}" for reason in verdict.reasons]))
     for state in ("misses", "failed"):
         chosen = [verdict for verdict in verdicts if verdict.state == state]
@@ -216,22 +141,10 @@ def overall_range(points):
 
 def worst(points, figure, level):
     """The worst measured value of a figure at one level over the corners it applies to, and its point."""
-    measured = [point for point in points.values()
-                if point.level_dbm == level and point.figures and point.corner in figure.corners]
-    if not measured:
-        return None, None
-    value = figure.worst([point.figures[figure.name] for point in measured])
-    return value, next(point for point in measured if point.figures[figure.name] == value)
+    return ranges.worst(figure, [point for point in points.values() if point.level_dbm == level])
 
 
 # table
-
-def list_table(header, lines):
-    text = [".. list-table::", "   :header-rows: 1", ""]
-    for line in [header, *lines]:
-        text += [f"   * - {line[0]}", *(f"     - {cell}".rstrip() for cell in line[1:])]
-    return text + [""]
-
 
 def side(verdict):
     if verdict is None:
@@ -250,12 +163,7 @@ def span_text(found, verdicts):
 
 
 def render(points, command, commit, dirty):
-    state = "with uncommitted changes" if dirty else "with no uncommitted changes"
-    text = [
-        f".. Generated by {command}, from runs started at commit {commit} {state}.",
-        ".. Figures from the schematic with the extracted quadrature generator (signoff sim, sideband bench).",
-        ".. Edit proquad/lo_range.py and regenerate, never this file.",
-        "",
+    text = ranges.preamble("proquad/lo_range.py", command, commit, dirty) + [
         "LO drive range",
         "==============",
         "",
@@ -319,59 +227,20 @@ def render(points, command, commit, dirty):
         for flo in FLOS:
             for level in LEVELS_DBM:
                 point = points.get((corner, flo, level))
-                line = [f"{flo / 1e9:g}", dbm(level), deck_value(level)]
-                if point is None or point.failure:
-                    line += ["failed"] * len(FIGURES)
-                else:
-                    line += [figure_cell(figure, point) for figure in FIGURES]
-                lines.append(line)
+                lines.append([f"{flo / 1e9:g}", dbm(level), deck_value(level),
+                              *(ranges.figure_cell(figure, point) for figure in FIGURES)])
         text += list_table(["LO (GHz)", "LO (dBm)", "lo_open (V)", *(figure.name for figure in FIGURES)], lines)
 
+    # failed runs, then the ones never run
     failures = [point for point in points.values() if point.failure]
-    absent = [(corner, flo, level) for corner in CORNERS for flo in FLOS for level in LEVELS_DBM
-              if (corner, flo, level) not in points]
+    failures += [Point(*job, failure="not run") for job in every_job() if job not in points]
     text += ["Failed runs", "-----------", ""]
-    text += [f"- {point.place}, {dbm(point.level_dbm)} dBm: {point.failure}" for point in failures]
-    text += [f"- {corner} at {flo / 1e9:g} GHz, {dbm(level)} dBm: not run" for corner, flo, level in absent]
-    if not failures and not absent:
-        text.append("None.")
+    text += [f"- {point.label}: {point.failure}" for point in failures] or ["None."]
     return "\n".join(text) + "\n"
 
 
-def figure_cell(figure, point):
-    value = f"{point.figures[figure.name]:.2f}"
-    missed = figure.judged and point.corner in figure.corners and figure.misses(point.figures[figure.name])
-    return f"**{value}**" if missed else value
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--reuse", action="store_true", help="read the runs already in build/lo_range")
-    parser.add_argument("--jobs", type=runs.job_count, default=2, help="simulations at once")
-    args = parser.parse_args(argv)
-
-    jobs = [(corner, flo, level) for corner in CORNERS for flo in FLOS for level in LEVELS_DBM]
-    if args.reuse:
-        try:
-            commit, dirty = runs.stamped(REVISION)
-        except runs.RunError as error:
-            parser.error(str(error))
-        found = [collect(*job, folder_of(*job)) for job in jobs]
-        command = "python3 -m proquad.lo_range --reuse"
-    else:
-        # the table's own earlier copy does not count as a change
-        commit, dirty = runs.revision(DOC)
-        runs.stamp(REVISION, commit, dirty)
-        found = runs.pool(simulate, jobs, args.jobs)
-        command = "python3 -m proquad.lo_range"
-
-    points = {(point.corner, point.flo, point.level_dbm): point for point in found}
-    DOC.write_text(render(points, command, commit, dirty))
-    failed = [point for point in found if point.failure]
-    for point in failed:
-        print(f"{point.place}, {dbm(point.level_dbm)} dBm: failed, {point.failure}", file=sys.stderr)
-    print(f"{DOC}: {len(found) - len(failed)} of {len(found)} points measured")
-    return 1 if failed else 0
+    return ranges.main(sys.modules[__name__], argv)
 
 
 if __name__ == "__main__":

@@ -64,7 +64,18 @@ def last_period(time, signal, period):
 
 def tone_phasors(time, signal, frequencies, period):
     """Complex peak amplitude of each tone over the last whole period, phase at its start."""
-    _, samples = last_period(time, signal, period)
+    start = time[-1] - period
+    if time[0] > start + 1e-3 * period:
+        raise RecordError(
+            f"record covers {time[-1] - time[0]:.4g} s, shorter than one period of {period:.4g} s")
+    return window_phasors(time, signal, frequencies, start, period, origin=start)
+
+
+def window_phasors(time, signal, frequencies, start, period, origin=0.0):
+    """Complex peak amplitude of each tone over [start, start + period], its phase referred to
+    the time origin. Every tone must fit a whole number of times into the period."""
+    grid = start + np.arange(RESAMPLE_POINTS) * (period / RESAMPLE_POINTS)
+    samples = np.interp(grid, time, signal)
     samples = samples - samples.mean()
     phasors = {}
     for name, frequency in frequencies.items():
@@ -73,9 +84,7 @@ def tone_phasors(time, signal, frequencies, period):
             raise RecordError(f"{name} at {frequency:.6g} Hz is not coherent with the {period:.4g} s record")
         if not 0 < round(cycles) < RESAMPLE_POINTS // 2:
             raise RecordError(f"{name} at {frequency:.6g} Hz is outside the record's band")
-        kernel = np.exp(-2j * np.pi * round(cycles) * np.arange(RESAMPLE_POINTS) / RESAMPLE_POINTS)
-        # referred to the start of the window
-        phasors[name] = 2.0 * np.dot(samples, kernel) / RESAMPLE_POINTS
+        phasors[name] = 2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * (grid - origin)))
     return phasors
 
 

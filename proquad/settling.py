@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from proquad.record import RESAMPLE_POINTS, RecordError, lo_frequency, record_path, report
+from proquad.record import RecordError, lo_frequency, record_path, report, window_phasors
 from proquad.sideband import read_record
 
 # the limits that hold a -42 dBc image and a -40 dBc CIM3 to 0.5 dB
@@ -29,16 +29,7 @@ def window(time, signal, frequencies, start, period):
     if start < time[0] - 1e-3 * period or start + period > time[-1] + 1e-3 * period:
         raise RecordError(f"the record from {time[0]:.4g} s to {time[-1]:.4g} s does not hold "
                           f"the window from {start:.4g} s to {start + period:.4g} s")
-    grid = start + np.arange(RESAMPLE_POINTS) * (period / RESAMPLE_POINTS)
-    samples = np.interp(grid, time, signal)
-    samples = samples - samples.mean()
-    phasors = {}
-    for name, frequency in frequencies.items():
-        cycles = frequency * period
-        if abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles):
-            raise RecordError(f"{name} at {frequency:.6g} Hz is not coherent with the {period:.4g} s window")
-        phasors[name] = 2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
-    return phasors
+    return window_phasors(time, signal, frequencies, start, period)
 
 
 def changes(early, late):

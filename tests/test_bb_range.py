@@ -2,21 +2,20 @@ import math
 import shutil
 from pathlib import Path
 
-import numpy as np
 import pytest
+import sideband_cases
+from sideband_cases import FLO
 
 from proquad import bb_range
 from proquad.bb_range import Point
 
 CASE = Path(__file__).parent / "cases" / "bb_range" / "run"
 RUN = "spec/sideband/tt_bb_cm_1.23_flo_1800000000.0"
-FLO = 1.8e9
-FBB = 20e6
 GOOD = {"irr_dbc": -50.0, "cim3_dbc": -42.0, "usb_dbm": -7.8, "lo_leakage_dbc": -55.0}
 
 
 def point(corner="tt", flo=FLO, name="bb_cm", value=1.13, **figures):
-    return Point(corner, flo, name, value, dict(GOOD, **figures))
+    return Point(corner, flo, name, value, figures=dict(GOOD, **figures))
 
 
 def every_point(edits=()):
@@ -25,18 +24,9 @@ def every_point(edits=()):
     return points
 
 
-def run_folder(tmp_path, usb=0.2, irr_dbc=-40.0):
-    """The committed run at bb_cm = 1.23 V, with a record whose sidebands are known."""
-    folder = tmp_path / "run"
-    shutil.copytree(CASE, folder)
-    time = np.linspace(0, 80e-9, 16001)
-    signal = (usb * np.cos(2 * np.pi * (FLO + FBB) * time)
-              + usb * 10 ** (irr_dbc / 20) * np.cos(2 * np.pi * (FLO - FBB) * time + 0.7))
-    with open(folder / RUN / "sideband.txt", "w") as handle:
-        handle.write("time v(out_p) v(out_n)\n")
-        for t, v in zip(time, signal):
-            handle.write(f"{t:.9e} {0.65 + v / 2:.9e} {0.65 - v / 2:.9e}\n")
-    return folder
+def run_folder(tmp_path):
+    """The committed run at bb_cm = 1.23 V."""
+    return sideband_cases.run_folder(CASE, RUN, tmp_path)
 
 
 # settings

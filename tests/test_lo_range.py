@@ -3,40 +3,29 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import numpy as np
 import pytest
+import sideband_cases
+from sideband_cases import FLO
 
 from proquad import lo_range, runs
 from proquad.lo_range import Point, Verdict
-from proquad.record import RecordError
 
 CASE = Path(__file__).parent / "cases" / "lo_range_run"
 RUN = "spec/sideband/tt_flo_1800000000.0_lo_open_1.261"
-FLO = 1.8e9
-FBB = 20e6
 GOOD = {"irr_dbc": -50.0, "cim3_dbc": -45.0, "usb_dbm": -8.0, "power_mw": 74.0, "lo_leakage_dbc": -55.0}
 
 
 def point(corner="tt", flo=FLO, level=0, **figures):
-    return Point(corner, flo, level, dict(GOOD, **figures))
+    return Point(corner, flo, level, figures=dict(GOOD, **figures))
 
 
 def holding(levels, corner="tt", flo=FLO):
     return {(corner, flo, level): point(corner, flo, level) for level in levels}
 
 
-def run_folder(tmp_path, usb=0.2, irr_dbc=-40.0):
-    """The committed run at +6 dBm, with a record whose sidebands are known."""
-    folder = tmp_path / "run"
-    shutil.copytree(CASE, folder)
-    time = np.linspace(0, 80e-9, 16001)
-    signal = (usb * np.cos(2 * np.pi * (FLO + FBB) * time)
-              + usb * 10 ** (irr_dbc / 20) * np.cos(2 * np.pi * (FLO - FBB) * time + 0.7))
-    with open(folder / RUN / "sideband.txt", "w") as handle:
-        handle.write("time v(out_p) v(out_n)\n")
-        for t, v in zip(time, signal):
-            handle.write(f"{t:.9e} {0.65 + v / 2:.9e} {0.65 - v / 2:.9e}\n")
-    return folder
+def run_folder(tmp_path):
+    """The committed run at +6 dBm."""
+    return sideband_cases.run_folder(CASE, RUN, tmp_path)
 
 
 # level conversion
@@ -51,7 +40,7 @@ def test_lo_open_of_a_level():
 # reading a run
 
 def test_known_figures_of_a_run(tmp_path):
-    figures = lo_range.read_figures(run_folder(tmp_path), FLO, 6)
+    figures = lo_range.collect("tt", FLO, 6, run_folder(tmp_path)).figures
     assert figures["irr_dbc"] == pytest.approx(-40.0, abs=0.05)
     # 0.2 V peak into 100 ohm is 0.2 mW
     assert figures["usb_dbm"] == pytest.approx(10 * math.log10(0.2), abs=0.05)

@@ -12,7 +12,7 @@ outputs. The first stage of each filter is driven in the RC-CR connection, so a 
 leaves it at exactly 90 degrees at every RC corner, and the limiting buffers behind the filter
 remove the amplitude error that is left. The balun drives both filters through MIM coupling
 capacitors at a 0.15 V common mode, so the switches stay well on at 1.62 V when slow and cold.
-The band-select bit is a pin, and there is no logic.
+The band-select bit and the power-down bit `en` are pins, and there is no logic.
 
 The bias tracks the passives, because the gains and swings that matter are a current times a
 res_high_po resistor. The LO buffers' gain stages run from a constant-gm reference built on
@@ -26,8 +26,18 @@ lo_in ─ lo_balun ─┬─ MIM ─ sw ─ low-band PPF  (0.60-1.05 GHz) ─ sw
   50 ohm          └─ MIM ─ sw ─ high-band PPF (1.05-1.8 GHz)  ─ sw ─┴─ lo_buffer Q ─ mixer Q ─┴─ out_buffer ─ out_p/out_n
                          band ─ bias ─┘                               bb_i ─┘    bb_q ─┘                    100 ohm diff
 ibias ─ bias ─ nbias (balun, followers), ngm (buffer gain stages), nswing (buffer last stage),
-               nmix (mixer sinks), vcm, qbias, the switch gates
+   en ─┘       nmix (mixer sinks), vcm, qbias, the switch gates, pwrdn (every divider header)
 ```
+
+When `en` is low, the bias block turns every bias line off: PMOS headers open every
+resistor divider in the macro, the four current lines and the constant-gm core are pulled to
+zero, and the references' PMOS gates are pulled to vdd. The macro then draws about a
+microamp with the bench current still applied. When `en` rises, the constant-gm core
+restarts through its start-up circuit, and the lines, the sink filters and the coupling
+capacitors recharge. The LO buffers' sink filters carry three times the capacitance behind a
+third of the resistance of a plain RC, because the limiting stages' tails kick them through
+the sinks' Cgd when the LO starts; the same filter corner then takes a third of the kick, and
+the 30 ns records of the benches are settled ones.
 
 ## Results
 
@@ -147,17 +157,18 @@ is simulated, and its netlist is the LVS source.
 
 | block | ports | nominal current at tt |
 |---|---|---|
-| `lo_balun` | vdd vss lo_in lo_p lo_n nbias | 7.84 mA (392 units of nbias) |
+| `lo_balun` | vdd vss lo_in lo_p lo_n nbias pwrdn | 7.84 mA (392 units of nbias) |
 | `qgen` | vss lo_p lo_n sel_lo sel_hi li_p li_n lq_p lq_n vcm | none |
-| `lo_buffer` (I and Q) | vdd vss in_p in_n out_p out_n ngm nswing | 7.08 mA each (229 units of ngm, 125 of nswing) |
+| `lo_buffer` (I and Q) | vdd vss in_p in_n out_p out_n ngm nswing pwrdn | 7.08 mA each (229 units of ngm, 125 of nswing), and 36 uA in the gate bias divider |
 | `mixer` (I and Q) | vss lo_p lo_n bb_p bb_n if_p if_n nmix qbias | 4.0 mA each (200 units of nmix) |
-| `out_buffer` | vdd vss if_p if_n out_p out_n nbias | 10 mA (500 units of nbias) |
-| `bias` | vdd vss ibias band nbias ngm nswing nmix sel_lo sel_hi vcm qbias | 0.48 mA (measured, bias bench at tt) |
-| `proquad` | vdd vss lo_in bb_ip bb_in bb_qp bb_qn band out_p out_n ibias | instances only |
+| `out_buffer` | vdd vss if_p if_n out_p out_n nbias pwrdn | 10 mA (500 units of nbias) |
+| `bias` | vdd vss ibias band en nbias ngm nswing nmix sel_lo sel_hi vcm qbias pwrdn | 0.63 mA (measured, bias bench at tt) |
+| `proquad` | vdd vss lo_in bb_ip bb_in bb_qp bb_qn band en out_p out_n ibias | instances only |
 
 Two port lists differ from the plan. `qgen` and `mixer` have no vdd, because none of their
 devices uses it. `qgen` takes the two switch gate drives `sel_lo` and `sel_hi` in place of
-`band`, because the bias block's two static inverters make both levels from the pin. Every
+`band`, because the bias block's two static inverters make both levels from the pin. The
+bias block makes `pwrdn` from `en` and hands it to every block with a divider. Every
 current sink is a whole number of 20 uA units (nfet_01v8, W = 4 um, L = 0.5 um) on one of the
 four bias lines, each of which gives 20 uA a unit at tt. The nominal currents are design
 values and add up to 40.5 mA; the sign-off run draws 41.1 mA at tt (74.0 mW at 0.6 GHz).
