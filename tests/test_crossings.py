@@ -1,11 +1,12 @@
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from proquad import crossings, runs
+from proquad import crossings
 from proquad.crossings import ResultError, Run
+
+import fake_signoff
 
 CASES = Path(__file__).parent / "cases" / "crossings"
 CORNERS = [
@@ -126,14 +127,8 @@ def test_every_bench_with_an_lo_runs_at_both_band_ends():
 
 
 def test_command_of_a_run(tmp_path, monkeypatch):
-    commands = []
-
-    def run(command, **_):
-        commands.append(command)
-        return subprocess.CompletedProcess(command, 1, "", "SIGNOFF ERROR: a crash\n")
-
     monkeypatch.setattr(crossings, "OUT", tmp_path)
-    monkeypatch.setattr(runs.subprocess, "run", run)
+    commands = fake_signoff.recording(monkeypatch, 1, "SIGNOFF ERROR: a crash\n")
     with_lo = crossings.simulate("signoff/crossings/proquad.toml", "mixer", "ff_hot_max", 0.6e9)
     without = crossings.simulate("signoff/crossings/proquad.toml", "bias", "ss_cold_min", None)
     assert commands == [

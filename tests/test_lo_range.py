@@ -1,14 +1,15 @@
 import math
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 import sideband_cases
 from sideband_cases import FLO
 
-from proquad import lo_range, runs
+from proquad import lo_range
 from proquad.lo_range import Point, Verdict
+
+import fake_signoff
 
 CASE = Path(__file__).parent / "cases" / "lo_range_run"
 RUN = "spec/sideband/tt_flo_1800000000.0_lo_open_1.261"
@@ -72,14 +73,8 @@ def test_broken_run_fails(tmp_path, edit):
 
 
 def test_command_of_a_point(tmp_path, monkeypatch):
-    commands = []
-
-    def run(command, **_):
-        commands.append(command)
-        return subprocess.CompletedProcess(command, 1, "", "SIGNOFF ERROR: a crash\n")
-
     monkeypatch.setattr(lo_range, "OUT", tmp_path)
-    monkeypatch.setattr(runs.subprocess, "run", run)
+    commands = fake_signoff.recording(monkeypatch, 1, "SIGNOFF ERROR: a crash\n")
     point = lo_range.simulate("ss_hot", 0.6e9, -4)
     folder = tmp_path / "ss_hot_0.6GHz_-4dBm"
     assert commands == [["signoff", "sim", "-j", "1", "--out", str(folder), "signoff/proquad.toml", "sideband",

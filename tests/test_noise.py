@@ -1,11 +1,12 @@
 import math
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from proquad import noise, runs
+from proquad import noise
+
+import fake_signoff
 
 CASES = Path(__file__).parent / "cases"
 ROOM = 27.0
@@ -129,14 +130,8 @@ def test_switching_needs_whole_periods():
 
 
 def test_table_run_without_a_result_fails(tmp_path, monkeypatch):
-    commands = []
-
-    def run(command, **_):
-        commands.append(command)
-        return subprocess.CompletedProcess(command, 0, "", "")
-
     monkeypatch.setattr(noise, "OUT", tmp_path)
-    monkeypatch.setattr(runs.subprocess, "run", run)
+    commands = fake_signoff.recording(monkeypatch, 0)
     with pytest.raises(noise.NoiseError, match="failed"):
         noise.simulate(1.8e9)
     assert commands == [["signoff", "sim", "-j", "1", "--out", str(tmp_path / "tt_1.8GHz"),
