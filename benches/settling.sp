@@ -1,6 +1,8 @@
 proquad settling testbench
 * The sideband bench run on: its record 30 ns after the LO starts, and a late one 400 ns
-* after that, compared tone by tone by the post measurement.
+* after that, compared tone by tone by the post measurement. The time step is up to 8 ps,
+* twice the sideband deck's, because both records share it and their difference moved by
+* under 0.2 dB against 4 ps.
 .include ../circuits/proquad.spice
 .include lo_harmonic.inc
 
@@ -21,7 +23,7 @@ proquad settling testbench
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 480n 30n 4p
+tran 2p 480n 30n 8p
 wrdata settling.txt v(out_p) v(out_n)
 .endc
 .end

@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path as FilePath
 
 from proquad import fit, lo_chain, sideband
@@ -130,17 +131,25 @@ def run(work, header, netlist, flo, compare=True, settle=None, band=None):
     def bench(name, deck, record, overrides):
         return simulate(work / name, deck, record, header, netlist, overrides, settle)
 
-    record = bench("lo_chain", "lo_chain.sp", "lo_chain.txt", base)
-    time, columns = read_columns(record, lo_chain.COLUMNS)
-    chain = fit.chain_from_record(time, columns, flo, CHAIN_PERIOD)
+    # Each deck runs in its own folder on one ngspice thread. The sideband deck runs beside the
+    # LO chain, and the two mixer runs beside each other once the chain has set their drive,
+    # so the bench takes about half the wall time.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        if compare:
+            sideband_run = pool.submit(bench, "sideband", "sideband.sp", "sideband.txt", dict(base, fbb=f"{fbb:g}"))
+        record = bench("lo_chain", "lo_chain.sp", "lo_chain.txt", base)
+        time, columns = read_columns(record, lo_chain.COLUMNS)
+        chain = fit.chain_from_record(time, columns, flo, CHAIN_PERIOD)
 
-    # The buffers see the LO size that the chain delivers to them, at an exact 90 degrees. The
-    # chain's phase at the buffer inputs is left out, because the bench's drive does not rebuild
-    # the gate waveforms that follow from it, and their phase error is the chain's to give.
-    drive = dict(base, fbb=f"{fbb:g}", lo_weak=f"{abs(chain.buffer_i):.6g}",
-                 lo_step_db=f"{20 * math.log10(abs(chain.buffer_q) / abs(chain.buffer_i)):.6g}")
-    single_i, single_q = paths(bench("mixer_upper", "mixer.sp", "mixer.txt", dict(drive, bb_q=1)),
-                               bench("mixer_lower", "mixer.sp", "mixer.txt", dict(drive, bb_q=-1)), flo, fbb)
+        # The buffers see the LO size that the chain delivers to them, at an exact 90 degrees. The
+        # chain's phase at the buffer inputs is left out, because the bench's drive does not rebuild
+        # the gate waveforms that follow from it, and their phase error is the chain's to give.
+        drive = dict(base, fbb=f"{fbb:g}", lo_weak=f"{abs(chain.buffer_i):.6g}",
+                     lo_step_db=f"{20 * math.log10(abs(chain.buffer_q) / abs(chain.buffer_i)):.6g}")
+        lower_run = pool.submit(bench, "mixer_lower", "mixer.sp", "mixer.txt", dict(drive, bb_q=-1))
+        upper = bench("mixer_upper", "mixer.sp", "mixer.txt", dict(drive, bb_q=1))
+        single_i, single_q = paths(upper, lower_run.result(), flo, fbb)
+        record = sideband_run.result() if compare else None
 
     model = fit.modulator(chain, single_i, single_q, BASEBAND_PEAK)
     figures = model.figures()
@@ -159,7 +168,6 @@ def run(work, header, netlist, flo, compare=True, settle=None, band=None):
         "offset_q_mv": 1e3 * model.q.offset,
     })
     if compare:
-        record = bench("sideband", "sideband.sp", "sideband.txt", dict(base, fbb=f"{fbb:g}"))
         transistors = sideband.measure(*sideband.read_record(record), flo, fbb)
         figures["transistor_irr_dbc"] = transistors["irr_dbc"]
         figures["irr_error_db"] = abs(model.irr_dbc() - transistors["irr_dbc"])
