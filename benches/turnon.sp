@@ -1,6 +1,7 @@
 proquad power-down and turn-on testbench
 * LO and baseband run from the start with en low. The supply current is averaged once the
 * power-down has settled, then en rises and the output is recorded until it has settled.
+* A 20 ps step gave the same turn-on times as 10 ps (ss_cold and ff_hot, 1.8 GHz).
 .include ../circuits/proquad.spice
 .include lo_harmonic.inc
 
@@ -21,7 +22,7 @@ proquad power-down and turn-on testbench
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 1.6u 0 10p
+tran 5p 1.6u 0 20p
 meas tran pd_supply_a avg i(vpin) from=200n to=300n
 let pd_supply_ua = pd_supply_a*1e6
 print pd_supply_ua

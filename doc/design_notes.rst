@@ -233,6 +233,15 @@ Benches
   model sweep's first run failed at 0.65, 0.75, 0.85, 0.95 and 1.05 GHz. The model bench
   now runs the baseband at 25 MHz where 20 MHz does not fit.
 
+- The first whole sign-off with the settling and turn-on benches (S2) took 25 minutes on
+  8 cores, with its spec phase at 1053 s and its planted faults at 454 s, against a 20 minute
+  aim. The six settling runs took some 300 s each at a 4 ps step, and the model bench ran
+  its four decks one after another at 230 ns, which the model fault repeats. The settling
+  bench now runs at 8 ps (its figures moved by under 0.2 dB at tt and ss_hot, 1.8 GHz, at
+  120 s a run), and the model bench runs the sideband deck beside the LO chain and the two
+  mixer runs beside each other. The two turn-on runs started last and ended the spec phase,
+  so the turn-on bench runs at a 20 ps step, which gave the same turn-on times as 10 ps
+  (860 and 710 ns) and a power-down current of 1.61 against 1.63 uA at ff_hot.
 - The sideband deck had a ``.tran`` card and ran the analysis again from its control block.
   The second run failed the power measure and doubled the CPU time. The analysis now runs
   from the control block only.

@@ -29,37 +29,37 @@ ibias ─ bias ─ nbias (balun, followers), ngm (buffer gain stages), nswing (b
    en ─┘       nmix (mixer sinks), vcm, qbias, the switch gates, pwrdn (every divider header)
 ```
 
-When `en` is low, the bias block turns every bias line off: PMOS headers open every
-resistor divider in the macro, the four current lines and the constant-gm core are pulled to
-zero, and the references' PMOS gates are pulled to vdd. The macro then draws about a
-microamp with the bench current still applied. When `en` rises, the constant-gm core
-restarts through its start-up circuit, and the lines, the sink filters and the coupling
-capacitors recharge. The LO buffers' sink filters carry three times the capacitance behind a
-third of the resistance of a plain RC, because the limiting stages' tails kick them through
-the sinks' Cgd when the LO starts; the same filter corner then takes a third of the kick, and
-the 30 ns records of the benches are settled ones.
+When `en` is low, the bias block turns every bias line off and the macro draws about a
+microamp with the bench current still applied. The LO buffers' tail filters carry three times
+the capacitance behind a third of the resistance, because the limiting stages kick them when
+the LO starts, so the benches' 30 ns records are settled ones (section "Power-down and
+turn-on").
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row per corner and LO, the
-model's sweep over the band and its 200 mismatch draws, the noise estimate, the LO drive range,
-power at every corner, start-up and turn-on, and the main plots.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row per corner and LO,
+power-down and turn-on, settling, the baseband and LO drive ranges, the model's sweep and
+mismatch draws, the noise estimate, power at every corner, and the main plots.
 
-All figures below come from one `signoff run signoff/proquad.toml` on a clean clone of commit
-94c06a4: the five corners, and the 16 mismatch samples at tt. The quadrature generator is
+All figures below come from one sign-off run, S2: `make layout`, then `signoff run
+signoff/proquad.toml` and `signoff run signoff/qgen.toml` on a clean clone of commit 44fb916,
+with the five corners and the 16 mismatch samples at tt. The quadrature generator is
 simulated from its drawn layout, extracted with capacitance; every other block is its
 schematic, as transistors with estimated wire loads. Where a row covers several LOs, the worst
-is given. Only the last row involves the model.
+is given. Only the last row involves the model. Later commits change only benches: the
+settling bench's time step (4 to 8 ps, which moved its figures by under 0.2 dB at tt and
+ss_hot), the turn-on bench's (10 to 20 ps, the same turn-on times), and the model bench
+running two decks at a time.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| IRR at 0.6, 1.0, 1.1, 1.8 GHz | -30 dBc | -56.1 | -42.5 | -46.1 | -53.1 | -50.9 |
-| IRR, worst of 16 mismatch samples at 0.6 and 1.8 GHz | -30 dBc | -43.1 | | | | |
-| LO leakage, worst of the same samples, no trim | -28 dBc | -38.1 | | | | |
-| CIM3 at LO - 3 fbb | -35 dBc | -43.3 | -46.6 | -42.9 | -40.1 | -44.5 |
-| upper sideband, worst of the four LOs (at 1.8 GHz) | -10 dBm | -7.8 | -8.7 | -7.5 | -6.8 | -8.9 |
-| power, worst of the four LOs | 80 mW at tt | 74.0 | 59.7 | 55.0 | 90.9 | 74.0 |
-| model IRR against the transistors, 0.6 to 1.8 GHz | 2 dB | 5.06 (1.0 GHz) | | | | |
+| IRR at 0.6, 1.0, 1.1, 1.8 GHz | -30 dBc | -54.3 | -42.4 | -45.6 | -52.3 | -51.0 |
+| IRR, worst of 16 mismatch samples at 0.6 and 1.8 GHz | -30 dBc | -42.6 | | | | |
+| LO leakage, worst of the same samples, no trim | -28 dBc | -40.4 | | | | |
+| CIM3 at LO - 3 fbb | -35 dBc | -42.8 | -46.3 | -42.2 | -39.7 | -44.6 |
+| upper sideband, worst of the four LOs (at 1.8 GHz) | -10 dBm | -7.79 | -8.73 | -7.49 | -6.71 | -8.92 |
+| power, worst of the four LOs | 80 mW at tt | 73.9 | 59.5 | 54.8 | 91.3 | 74.1 |
+| model IRR against the transistors, 0.6 to 1.8 GHz | 2 dB | 0.80 (1.0 GHz) | | | | |
 
 The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C) and ss_cold (1.62 V, -40 C) with
 resistors and capacitors high, and ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 85 C) with them
@@ -67,44 +67,89 @@ low. Power is a row at tt only; the other corners are printed by the same runs. 
 (IRR at most -35 dBc at every corner) is met at every LO and corner. The output at ss_hot and
 ff_hot is 1.3 and 1.1 dB above the limit, short of the plan's -8 dBm target. The quadrature
 generator's own row, the image rejection that the phase error of its drawn outputs alone
-allows, is -48.8 dBc or better at every corner (`signoff run signoff/qgen.toml`, same run, with
-DRC, LVS and a planted layout fault, SIGNOFF PASS).
+allows, is met at every corner in `signoff run signoff/qgen.toml` of the same run, with DRC,
+LVS and a planted layout fault (SIGNOFF PASS). `signoff/proquad.toml` ends SIGNOFF OPEN: its
+one unmet row is the LO swing at the filter input, an own row recorded as out of reach
+(below).
 
-The block benches carry the project's own rows, taken from the plan's budgets and the design
-review (same run, worst over the five corners).
+The benches carry the project's own rows, taken from the plan's budgets and the design
+reviews (same run, worst over the corners each runs at).
 
 | row | bench figure | budget | worst | where |
 |---|---|---|---|---|
-| lo_h3 | third harmonic at the filter input, 0.6 and 1.05 GHz | -46 dBc | -48.2 | ss_hot, 1.05 GHz |
-| lo_skew | I/Q zero-crossing skew at the quad gates, both edges | 2 degrees | 0.95 | ss_hot, 1.8 GHz |
-| lo_filter_swing | LO at the filter input, 1.8 GHz | 0.5 V | 0.100 | ff_hot |
+| settle_image | change of the image phasor from the deck's 30 ns record to one 400 ns later | -66 dBc | -69.3 | tt, 1.8 GHz |
+| settle_cim3 | the same for the CIM3 phasor | -65 dBc | -70.2 | ss_hot, 1.8 GHz |
+| settle_usb | the same for the wanted sideband | 0.05 dB | 0.016 | ss_hot, 1.8 GHz |
+| powerdown_current | supply current with en low and the bench current applied, from a transient | 10 uA | 1.63 | ff_hot |
+| turn_on | en rising to the wanted sideband within 0.1 dB and the image within -66 dBc of final | 1 us | 860 ns | ss_cold, 1.8 GHz |
+| turn_on_aim (stretch) | the same against the aim | 200 ns | 860 ns, missed | ss_cold |
+| startup_en | constant-gm current 1 us after en rises from a power-down, share of DC | 0.95 | 1.000 | ss_cold, ff_hot |
+| lo_h3 | third harmonic at the filter input, 0.6 and 1.05 GHz | -46 dBc | -48.0 | ss_hot, 1.05 GHz |
+| lo_skew | I/Q zero-crossing skew at the quad gates, both edges | 2 degrees | 0.92 | ss_hot, 1.8 GHz |
+| lo_filter_swing | LO at the filter input, 1.8 GHz | 0.5 V | 0.101, out of reach | ff_hot |
 | lo_quad_swing | LO at the quad gates, 1.8 GHz | 0.6 V | 0.69 | ss_cold |
-| lo_switch_drop | input switch drop at the crest over the filter input | 14 % | 12.7 | ss_hot, 1.8 GHz |
+| lo_switch_drop | input switch drop at the crest over the filter input | 14 % | 12.6 | ss_hot, 1.8 GHz |
 | lo_buffer_input | LO at the buffer inputs | 0.028 V | 0.029 | ff_hot, 1.8 GHz |
-| mixer_mod_index | baseband pair modulation index, 1.8 GHz | 0.65 | 0.609 | ss_cold |
-| mixer_headroom | least Vds - Vdsat of the baseband pairs | 0 V | 0.038 | ss_hot, 0.6 GHz |
-| mixer_quad_headroom | least Vds - Vdsat of the quads at the LO zero crossings | 0 V | 0.064 | ff_hot, 0.6 GHz |
-| mixer_sink_headroom | least Vds - Vdsat of the baseband sinks | 0 V | 0.068 | ff_cold, 0.6 GHz |
-| buffer_compression | what is left at the quad gates of a 0.67 dB step at the buffer inputs | 0.04 dB | 0.006 | tt, 0.6 GHz |
+| mixer_mod_index | baseband pair modulation index, 1.8 GHz | 0.65 | 0.605 | ss_cold |
+| mixer_headroom | least Vds - Vdsat of the baseband pairs | 0 V | 0.032 | ss_hot, 0.6 GHz |
+| mixer_quad_headroom | least Vds - Vdsat of the quads at the LO zero crossings | 0 V | 0.072 | ff_hot, 0.6 GHz |
+| mixer_sink_headroom | least Vds - Vdsat of the baseband sinks | 0 V | 0.065 | ff_cold, 1.8 GHz |
+| buffer_compression | what is left at the quad gates of a 0.67 dB step at the buffer inputs | 0.04 dB | 0.005 | ff_hot, 1.8 GHz |
 | mixer_lo_swing | LO at the quad gates in the mixer bench | 0.6 V | 0.69 | ss_cold, 1.8 GHz |
-| bias_current | bias block supply current at tt | 1 mA | 0.48 | tt |
+| bias_current | bias block supply current at tt | 1 mA | 0.63 | tt |
 | bias_gm_line | constant-gm unit current | 10 to 36 uA | 12.2 and 31.5 | ss_cold and ff_hot |
-| bias_swing_law, bias_mix_law | unit current times R over vdd | 0.279 to 0.308 | 0.291 to 0.295 | |
-| startup_fast, startup_slow | reference current 1 us after a 1 us and a 1 ms supply ramp, share of DC | 0.95 | 0.996 | ss_cold |
-| startup_dc | least share over a DC sweep of vdd from 1.62 to 1.98 V | 0.9 | 1.00 | |
-| loop_swing_pm, loop_mix_pm | phase margin of the two vdd/R loops | 60 degrees | 87.2 | ff_hot |
-| model_irr | the model's image rejection at the four test LOs, tt | -30 dBc | -52.9 | tt, 1.8 GHz |
+| bias_swing_law, bias_mix_law | unit current times R over vdd | 0.279 to 0.308 | 0.294 to 0.300 | ss_cold, ff_cold |
+| model_irr | the model's image rejection at the four test LOs, tt | -30 dBc | -53.3 | tt, 1.8 GHz |
 
-The missed rows are on the pending list with their attempts. The mixer bench drives both LO
-buffers at 0.028 V peak differential, under the weakest buffer input of any corner or crossing,
-with Q 0.67 dB above I, so its quad gates see the LO the chain delivers at that corner, and its
-I/Q balance at the quad gates is the compression figure. The start-up rows run at ss_cold and
-ff_hot, and the lo_chain and sideband benches print the three reference currents at the start
-of each record (20.6 uA constant-gm and 40.2 uA in each vdd/R loop at tt).
+The locked start-up and loop rows hold as well: the reference current 1 us after a 1 us or
+1 ms supply ramp and over a DC sweep of vdd is at least 0.9999 of its DC value, at 12.2 uA
+or more, and both vdd/R loops keep 86.9 degrees of phase margin or more (ff_hot). The
+mixer bench drives both LO buffers at 0.028 V peak differential, under the weakest buffer
+input of any corner or crossing, with Q 0.67 dB above I, so its quad gates see the LO the
+chain delivers at that corner, and its I/Q balance at the quad gates is the compression
+figure. The lo_chain and sideband benches print the three reference currents at the start
+of each record (20.6 uA constant-gm and 40.0 uA in each vdd/R loop at tt).
 
-The design was also run outside CI at six crossings of the specification's ranges
-(`make crossings`, recorded in `doc/crossings.rst`). Only the filter-input swing row, already
-open, misses there.
+The LO swing at the filter input is out of reach after three recorded attempts
+(`doc/attempts/`, and the design notes): the balun keeps its linearity for the third
+harmonic, and six buffer stages make up the gain, so the quad gates see 0.69 V or more. It
+stays printed as unmet, with 0.101 V at ff_hot and 0.164 V at best (ss_cold).
+
+The design was also run outside CI at six crossings of the specification's ranges, each
+bench with an LO at both ends of the band (`make crossings` at commit fd19b0c, run X1,
+recorded in `doc/crossings.rst`, 66 runs, none failed). Only the out-of-reach filter-input
+swing misses there, and the power row, which the specification sets at tt, at 1.98 V
+(101 mW). The quads keep 0.012 V of margin at the LO crossing at ff, 1.98 V, 85 C, low
+passives and 0.6 GHz, and the baseband pairs 0.027 V at ss, 1.62 V, 85 C, low passives.
+
+## Power-down and turn-on
+
+`en` high runs the macro. With `en` low, every bias line is off: the dividers' PMOS headers
+open, the current lines and the constant-gm core are pulled to zero, and the references' PMOS
+gates are pulled to vdd. S2's turn-on bench holds `en` low for 300 ns with the LO, the
+baseband and the bench current running, averages the supply current over the last 100 ns of
+that, then raises `en` with a 1 ns edge through 1 kohm.
+
+| figure | ss_cold | ff_hot | limit |
+|---|---|---|---|
+| supply current with en low (uA) | 0.02 | 1.63 | 10, at ff_hot |
+| turn-on time at 1.8 GHz (ns) | 860 | 715 | 1000, aim 200 |
+
+The turn-on time runs from `en` rising until every later baseband-period record has its
+wanted sideband within 0.1 dB and its image within -66 dBc of the final record. The
+constant-gm core restarts through its start-up circuit after every power-down (startup
+bench, `en` low from 10 to 20 us: 1.000 of its DC current 1 us after `en` rises, at ss_cold
+and ff_hot). The last part of the turn-on is the LO buffers' sink filters settling with a
+time constant near 90 ns, which the LO kick needs (below), so the 200 ns aim is not met. An
+open `en` is held low by a weak pull-down, so the macro powers down, and a driven-high `en`
+sinks about 1 uA.
+
+The benches' 30 ns records are settled ones. When the LO starts, the limiting stages' tails
+rise 0.1 to 0.25 V and kick the buffers' sink gate nodes through the sinks' Cgd. Each of
+those filters keeps its corner with three times the capacitance (NMOS gate) behind a third
+of the resistance, so the kick is a third as large. The settling bench runs the sideband
+deck on to 480 ns and holds its 30 ns record to a late one (rows above), which keeps a
+-42 dBc image and a -40 dBc CIM3 to 0.5 dB.
 
 ## Model
 
@@ -116,19 +161,21 @@ of the fundamental at the quad gates, and the mixer bench, with its buffers at t
 chain delivers, gives each path's gain, phase from gate to output, cubic term and offset. Two
 mixer runs with the Q baseband of either sign tell the paths apart. The `model` bench
 (`proquad/model_bench.py`, a command bench) runs both, fits, and runs the sideband deck at the
-same LO to compare. Its records start 230 ns after the LO, because the LO buffers' bias settles
-for some 100 ns. In the sign-off run above, the sideband deck at tt reads the image at
-0.6 GHz as -63.1 dBc after 30 ns and -65.9 dBc after 230 ns (schematic, extracted generator).
+same LO to compare.
 
-In the same sign-off run, the model agrees with the transistors to 1.3 and 0.6 dB at 0.6 and
-1.8 GHz, and misses the specification's 2 dB at 1.0 and 1.1 GHz (5.1 and 2.5 dB), where the
-transistors' image is 72 to 74 dBc down. That row is on the pending list after three attempts. `make sweep` fits the
-model every 50 MHz over the band at all five corners (`doc/model_sweep.rst`), and
-`make montecarlo` over 200 mismatch draws at tt at 0.6 and 1.8 GHz
-(`doc/model_montecarlo.rst`). Neither runs in CI.
+In S2 the model agrees with the transistors to 0.13, 0.80, 0.79 and 0.20 dB at 0.6, 1.0, 1.1
+and 1.8 GHz, where the transistors reject the image by 65.8, 73.1, 74.0 and 53.1 dBc. Its
+records start 230 ns after the LO. The decks' own 30 ns records are settled to the settling
+rows, -66 dBc, but the model is compared on images 65 to 74 dBc down, and at 30 ns the
+separate benches still move by more than that (8.5 to 26 dB of disagreement, 0.8 to 3.8 dB
+at 130 ns; design notes). `make sweep` fits the model every 50 MHz over the band at all five
+corners (`doc/model_sweep.rst`), and `make montecarlo` over 200 mismatch draws at tt at 0.6
+and 1.8 GHz (`doc/model_montecarlo.rst`). Neither runs in CI, and both tables were made on the
+design before the settling and power-down change (commit 94c06a4) and have not been made
+again.
 
-The specification has no logic. The band bit is a static pin into two inverters of the bias
-block, so no RTL, reset test or OpenROAD flow applies.
+The specification has no logic. The band bit and `en` are static pins into inverters of the
+bias block, so no RTL, reset test or OpenROAD flow applies.
 
 ## Pins
 
@@ -136,9 +183,10 @@ block, so no RTL, reset test or OpenROAD flow applies.
 |---|---|
 | vdd, vss | 1.62 to 1.98 V, -40 to 85 C |
 | lo_in | 0 dBm available from 50 ohm (0.632 V open-circuit peak), 0.6 to 1.8 GHz, third harmonic -50 dBc or lower. Terminated in 50 ohm and AC-coupled on chip. A bench generator needs a low-pass filter to meet the harmonic limit. The rows are signed off at 0 dBm, and the sideband rows hold from -6 to +6 dBm at the five corners at 0.6 and 1.8 GHz (`doc/lo_range.rst`). |
-| bb_ip/bb_in, bb_qp/bb_qn | 300 mV peak differential each from 50 ohm, DC-coupled, common mode 1.13 V. I leads Q by 90 degrees for the upper sideband. |
+| bb_ip/bb_in, bb_qp/bb_qn | 300 mV peak differential each from 50 ohm, DC-coupled, common mode 1.13 V. I leads Q by 90 degrees for the upper sideband. The common mode from 1.03 to 1.23 V and the amplitude up to 500 mV peak differential were run at the five corners (`doc/bb_range.rst`). |
 | band | 0 selects 0.6 to 1.05 GHz, 1 selects 1.05 to 1.8 GHz. CMOS level, static. |
-| out_p/out_n | into 100 ohm differential and 0.3 pF on each side, DC level about 0.65 V at tt |
+| en | 1 runs the macro, 0 powers it down (CMOS level). An open pin is held low by a weak pull-down, and a high level sinks about 1 uA. |
+| out_p/out_n | into 100 ohm differential and 0.3 pF on each side. The DC level follows the followers' gate bias and Vgs: 0.660 V at tt, 0.487 V at ss_hot, 0.453 V at ss_cold, 0.857 V at ff_cold and 0.584 V at ff_hot (S2). A PA driver takes it through series capacitors, or with an input common-mode range of 0.45 to 0.86 V. |
 | ibias | 100 uA sunk into the pin, constant over supply and temperature (not tracking a resistor); pin at about 0.75 V. It sets the balun and follower currents and the tails of the two vdd/R loops. The constant-gm and vdd/R lines are made on chip. |
 
 The third-harmonic limit on lo_in follows from the filter. The RC-CR stage low-passes I and
@@ -171,7 +219,8 @@ devices uses it. `qgen` takes the two switch gate drives `sel_lo` and `sel_hi` i
 bias block makes `pwrdn` from `en` and hands it to every block with a divider. Every
 current sink is a whole number of 20 uA units (nfet_01v8, W = 4 um, L = 0.5 um) on one of the
 four bias lines, each of which gives 20 uA a unit at tt. The nominal currents are design
-values and add up to 40.5 mA; the sign-off run draws 41.1 mA at tt (74.0 mW at 0.6 GHz).
+values and add up to 40.7 mA; S2 draws 41.1 mA at tt with the bench current (73.9 mW at
+0.6 GHz).
 
 The LO buffer has six stages, not the plan's three, because the chain delivers 0.029 to
 0.063 V peak differential to a buffer input instead of the 0.16 V the plan assumed (the balun
@@ -198,24 +247,28 @@ Each bench target first draws the quadrature generator (`make layout` writes
 configurations. These targets record runs in `doc/` and are not run by CI: `make crossings`
 (`doc/crossings.rst`), `make sweep` and `make montecarlo` (the model over the band and over
 mismatch), `make noise` (the `.noise` estimate, `doc/noise.rst`), `make lo-range` (the LO drive
-range, `doc/lo_range.rst`) and `make plots` (the datasheet's plots from those records and a
-sideband run at the five corners). One sideband run at tt
-and 1.8 GHz takes 29 s of CPU on one thread (measured with `/usr/bin/time` on the deck that
-`make sideband` writes, with signoff's `.spiceinit`). The budget is 60 s. The model bench takes
-about 4.5 minutes of one core at each of its four LOs, because its records start 230 ns after
-the LO, and the planted fault on the model runs it once more. CI aims at 30 minutes on 8 cores.
+range, `doc/lo_range.rst`), `make bb-range` (the baseband common mode and amplitude,
+`doc/bb_range.rst`) and `make plots` (the datasheet's plots from those records and a
+sideband run at the five corners). The recorded runs share one runner, `proquad/runs.py`. One
+sideband run at tt and 1.8 GHz takes 29 s of CPU on one thread (measured with `/usr/bin/time`
+on the deck that `make sideband` writes, with signoff's `.spiceinit`). The budget is 60 s.
+The model bench's records start 230 ns after the LO, and it runs two decks at a time, so each
+of its four LOs takes about 2.5 minutes; the planted fault on the model runs it once more.
+The settling bench runs 480 ns and the turn-on bench 1.6 us, about 2 and 4 minutes of one
+core a run. CI aims at 20 minutes on 8 cores.
 
 ## Sign-off
 
 `signoff` judges the project, and only a last line of SIGNOFF PASS is signed off.
 `signoff/proquad.toml` includes the locked limits of the specification
 (`signoff/proquad.limits.toml`, a copy that is never edited), simulates the quadrature
-generator from its layout, and adds the project's own rows on the LO chain, mixer, bias,
-start-up and loop benches. `signoff/qgen.toml` includes the locked `signoff/qgen.limits.toml`
+generator from its layout, and adds the project's own rows on the settling, turn-on, LO
+chain, mixer, bias and start-up benches. `signoff/qgen.toml` includes the locked `signoff/qgen.limits.toml`
 and signs off the drawn generator alone: DRC, LVS, its extraction and the quadrature row at
 every corner, with a planted layout fault. `signoff/pending` lists every row that is not met yet, with its
 best figure, and every part of the specification that is not built yet. CI (`.ci/run`) runs the
 tests, then `signoff run` on every configuration, and prints the pending list. The design notes
 (`doc/design_notes.rst`) keep each failure met and the attempts on open rows, and the review
-table (`doc/design_review.rst`) keeps the faults found in the plan, the first cut and the
-bias change with the rows that cover them.
+table (`doc/design_review.rst`) keeps the faults found in the plan, the first cut, the bias
+change, the signed-off design and the settling and power-down change, with the rows that
+cover them.

@@ -6,14 +6,15 @@ differential baseband signals, and delivers the upper sideband into the 100 ohm 
 input of a PA driver. Quadrature comes from two band-switched two-stage RC polyphase filters
 (0.6 to 1.05 GHz and 1.05 to 1.8 GHz) behind an active balun, followed by six-stage limiting
 buffers, two Gilbert mixers on a shared load and AC-coupled source followers. The macro has
-no logic. The band-select pin drives two static inverters in the bias block.
+no logic. The band-select pin drives two static inverters in the bias block, and the `en`
+pin an inverter that powers every bias line down.
 
 ```
 lo_in ─ lo_balun ─┬─ MIM ─ sw ─ low-band PPF  (0.60-1.05 GHz) ─ sw ─┬─ lo_buffer I ─ mixer I ─┐
   50 ohm          └─ MIM ─ sw ─ high-band PPF (1.05-1.8 GHz)  ─ sw ─┴─ lo_buffer Q ─ mixer Q ─┴─ out_buffer ─ out_p/out_n
                          band ─ bias ─┘                               bb_i ─┘    bb_q ─┘                    100 ohm diff
 ibias ─ bias ─ nbias (balun, followers), ngm (buffer gain stages), nswing (buffer last stage),
-               nmix (mixer sinks), vcm, qbias, the switch gates
+   en ─┘       nmix (mixer sinks), vcm, qbias, the switch gates, pwrdn (every divider header)
 ```
 
 Every figure below names the run that made it and whether it comes from the transistors
@@ -30,10 +31,11 @@ runs are listed at the end.
 | LO frequency | band 0 / band 1 | 0.6 / 1.05 | | 1.05 / 1.8 | GHz |
 | LO level | available from 50 ohm, signed off at 0 dBm | -6 | 0 | +6 | dBm |
 | LO third harmonic | at lo_in | | | -50 | dBc |
-| baseband amplitude | each pair, peak differential, from 50 ohm a side | | 300 | | mV |
-| baseband common mode | DC-coupled | | 1.13 | | V |
+| baseband amplitude | each pair, peak differential, from 50 ohm a side, run up to 500 mV (run B1) | | 300 | | mV |
+| baseband common mode | DC-coupled, run from 1.03 to 1.23 V (run B1) | | 1.13 | | V |
 | baseband frequency | benches | | 20 | | MHz |
 | ibias | sunk into the pin, constant over supply and temperature | | 100 | | uA |
+| en | CMOS level, high runs | | | | |
 | load | differential, with 0.3 pF on each side | | 100 | | ohm |
 
 Over the LO level range every specification row of the sideband bench (image rejection, CIM3,
@@ -53,66 +55,83 @@ at 25 MHz in the model's fits where the LO is no multiple of 20 MHz.
 | lo_in | single-ended LO, terminated in 50 ohm and AC-coupled on chip. A bench generator needs a low-pass filter to meet the harmonic limit. |
 | bb_ip/bb_in, bb_qp/bb_qn | baseband pairs, DC-coupled. I leads Q by 90 degrees for the upper sideband. |
 | band | 0 selects 0.6 to 1.05 GHz, 1 selects 1.05 to 1.8 GHz. CMOS level, static. |
-| out_p/out_n | output, DC level about 0.65 V at tt |
-| ibias | bench current, pin at about 0.75 V. It sets the balun and follower currents and the tails of the two vdd/R loops. |
+| en | 1 runs the macro, 0 powers it down. An open pin is held low by a weak pull-down (the macro powers down), and a high level sinks about 1 uA. |
+| out_p/out_n | output. Its DC level is set by the followers' gate bias and Vgs, so it moves with the corner (below). |
+| ibias | bench current, pin at about 0.75 V when running. It sets the balun and follower currents and the tails of the two vdd/R loops. With en low it flows to vss through the bias block. |
+
+Output common mode, the mean of out_p and out_n over the sideband bench's record at 0 dBm LO
+(run S2, transistors, the same at every test LO to 1 mV):
+
+| corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| out_p/out_n DC level (V) | 0.660 | 0.487 | 0.453 | 0.857 | 0.584 |
+
+A PA driver takes the output through series capacitors, or needs an input common-mode range
+of 0.45 to 0.86 V. Into 50 ohm a side, series capacitors of 20 pF or more lose under 0.3 dB
+at 0.6 GHz (arithmetic, not simulated).
 
 ## Performance
 
-Specification rows from the sign-off run S1 (transistors: the schematic with the extracted
+Specification rows from the sign-off run S2 (transistors: the schematic with the extracted
 quadrature generator). Typical is tt, worst is the worst of the five corners at the row's LOs.
 Where a row covers several LOs, each corner's worst LO is given.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | worst |
 |---|---|---|---|---|---|---|---|
-| image rejection at 0.6, 1.0, 1.1, 1.8 GHz (dBc) | -30 | -56.1 | -42.5 | -46.1 | -53.1 | -50.9 | -42.5 (ss_hot, 1.8 GHz) |
-| stretch: image rejection at every corner (dBc) | -35 | -56.1 | -42.5 | -46.1 | -53.1 | -50.9 | -42.5, met |
-| CIM3 at LO - 3 fbb (dBc) | -35 | -43.3 | -46.6 | -42.9 | -40.1 | -44.5 | -40.1 (ff_cold, 1.8 GHz) |
-| upper sideband into 100 ohm at 1.8 GHz, ss_hot (dBm) | -10 min | | -8.72 | | | | -8.72 |
-| upper sideband at every test LO (dBm) | -10 min | -7.83 | -8.72 | -7.47 | -6.77 | -8.95 | -8.95 (ff_hot, 1.8 GHz) |
-| power at tt (mW) | 80 | 73.95 | | | | | 73.95 (0.6 GHz) |
-| image rejection, worst of 16 mismatch samples at 0.6 and 1.8 GHz (dBc) | -30 | -43.1 | | | | | -43.1 (1.8 GHz) |
-| LO leakage, worst of the same 16 samples, no trim (dBc) | -28 | -38.1 | | | | | -38.1 (0.6 GHz) |
-| model image rejection against the transistors (dB) | 2 | 5.06 | | | | | 5.06 (1.0 GHz), missed |
+| image rejection at 0.6, 1.0, 1.1, 1.8 GHz (dBc) | -30 | -54.3 | -42.4 | -45.6 | -52.3 | -51.0 | -42.4 (ss_hot, 1.8 GHz) |
+| stretch: image rejection at every corner (dBc) | -35 | -54.3 | -42.4 | -45.6 | -52.3 | -51.0 | -42.4, met |
+| CIM3 at LO - 3 fbb (dBc) | -35 | -42.8 | -46.3 | -42.2 | -39.7 | -44.6 | -39.7 (ff_cold, 1.8 GHz) |
+| upper sideband into 100 ohm at 1.8 GHz, ss_hot (dBm) | -10 min | | -8.73 | | | | -8.73 |
+| upper sideband at every test LO (dBm) | -10 min | -7.79 | -8.73 | -7.49 | -6.71 | -8.92 | -8.92 (ff_hot, 1.8 GHz) |
+| power at tt (mW) | 80 | 73.90 | | | | | 73.90 (0.6 GHz) |
+| image rejection, worst of 16 mismatch samples at 0.6 and 1.8 GHz (dBc) | -30 | -42.6 | | | | | -42.6 (1.8 GHz) |
+| LO leakage, worst of the same 16 samples, no trim (dBc) | -28 | -40.4 | | | | | -40.4 (1.8 GHz) |
+| model image rejection against the transistors (dB) | 2 | 0.80 | | | | | 0.80 (1.0 GHz) |
 
 Per test LO, at each corner (same run):
 
 | LO | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| 0.6 GHz | image rejection (dBc) | -63.1 | -53.7 | -53.3 | -56.2 | -55.7 |
-| 1.0 GHz | image rejection (dBc) | -64.4 | -48.1 | -54.2 | -56.7 | -61.5 |
-| 1.1 GHz | image rejection (dBc) | -64.0 | -54.3 | -56.4 | -53.1 | -50.9 |
-| 1.8 GHz | image rejection (dBc) | -56.1 | -42.5 | -46.1 | -67.8 | -60.6 |
-| 0.6 GHz | CIM3 (dBc) | -48.6 | -48.4 | -45.7 | -46.6 | -50.0 |
-| 1.0 GHz | CIM3 (dBc) | -46.2 | -46.9 | -43.4 | -43.7 | -47.8 |
-| 1.1 GHz | CIM3 (dBc) | -45.6 | -46.6 | -42.9 | -43.2 | -47.3 |
-| 1.8 GHz | CIM3 (dBc) | -43.3 | -49.0 | -43.0 | -40.1 | -44.5 |
-| 0.6 GHz | upper sideband (dBm) | -6.20 | -7.02 | -5.96 | -5.13 | -7.25 |
-| 1.0 GHz | upper sideband (dBm) | -6.73 | -7.60 | -6.44 | -5.64 | -7.78 |
-| 1.1 GHz | upper sideband (dBm) | -6.88 | -7.75 | -6.58 | -5.78 | -7.93 |
-| 1.8 GHz | upper sideband (dBm) | -7.83 | -8.72 | -7.47 | -6.77 | -8.95 |
+| 0.6 GHz | image rejection (dBc) | -64.6 | -54.2 | -53.9 | -55.4 | -56.0 |
+| 1.0 GHz | image rejection (dBc) | -68.5 | -47.6 | -52.7 | -57.1 | -64.4 |
+| 1.1 GHz | image rejection (dBc) | -68.5 | -56.3 | -59.0 | -52.3 | -51.0 |
+| 1.8 GHz | image rejection (dBc) | -54.3 | -42.4 | -45.6 | -72.3 | -58.6 |
+| 0.6 GHz | CIM3 (dBc) | -48.2 | -48.1 | -45.4 | -46.0 | -50.2 |
+| 1.0 GHz | CIM3 (dBc) | -45.7 | -46.6 | -42.9 | -43.3 | -47.8 |
+| 1.1 GHz | CIM3 (dBc) | -45.2 | -46.3 | -42.4 | -42.7 | -47.3 |
+| 1.8 GHz | CIM3 (dBc) | -42.8 | -48.0 | -42.2 | -39.7 | -44.6 |
+| 0.6 GHz | upper sideband (dBm) | -6.16 | -7.01 | -5.95 | -5.08 | -7.22 |
+| 1.0 GHz | upper sideband (dBm) | -6.69 | -7.59 | -6.45 | -5.58 | -7.76 |
+| 1.1 GHz | upper sideband (dBm) | -6.83 | -7.74 | -6.58 | -5.72 | -7.90 |
+| 1.8 GHz | upper sideband (dBm) | -7.79 | -8.73 | -7.49 | -6.71 | -8.92 |
 
-The mismatch samples average -53.0 dBc (0.6 GHz) and -51.6 dBc (1.8 GHz) of image rejection
-and -47.4 and -47.0 dBc of LO leakage. The one missed row is the model's agreement with the
-transistors at 1.0 and 1.1 GHz (below). The project's own rows on the LO chain, mixer, bias,
-start-up and loop benches are all met in the same run except the LO swing at the filter input
-(0.100 V at ff_hot against the plan's 0.5 V), which is on the open list with its attempts.
-The quad gates still see 0.69 V or more at every corner.
+The one row of the configuration left unmet is the project's own LO swing at the filter
+input (0.101 V at ff_hot against the plan's 0.5 V), recorded as out of reach after three
+attempts. The quad gates still see 0.69 V or more at every corner. Every other row of the
+project's own on the settling, turn-on, LO chain, mixer, bias and start-up benches is met in
+the same run (README).
+
+At six crossings of the specification's ranges outside the locked corners (run X1,
+[crossings.rst](crossings.rst), every bench with an LO at 0.6 and 1.8 GHz) only the filter-input
+swing misses, and power at 1.98 V (101 mW, a row at tt only). The quads keep 0.012 V of
+margin at the LO crossing at ff, 1.98 V, 85 C, low passives and 0.6 GHz.
 
 ## Power at every corner
 
 Supply power of the whole modulator in the sideband bench at 0 dBm LO, 30 to 80 ns after the
-LO starts (run S1, transistors). Only tt is a row.
+LO starts, with the 100 uA bench current (run S2, transistors). Only tt is a row.
 
 | corner | vdd (V) | 0.6 GHz | 1.0 GHz | 1.1 GHz | 1.8 GHz | unit |
 |---|---|---|---|---|---|---|
-| tt | 1.8 | 73.95 | 73.83 | 73.80 | 73.55 | mW |
-| ss_hot | 1.62 | 59.66 | 59.57 | 59.55 | 59.33 | mW |
-| ss_cold | 1.62 | 54.96 | 54.77 | 54.75 | 54.54 | mW |
-| ff_cold | 1.98 | 90.85 | 90.73 | 90.70 | 90.48 | mW |
-| ff_hot | 1.62 | 74.03 | 73.94 | 73.93 | 73.80 | mW |
+| tt | 1.8 | 73.90 | 73.83 | 73.81 | 73.67 | mW |
+| ss_hot | 1.62 | 59.48 | 59.42 | 59.41 | 59.28 | mW |
+| ss_cold | 1.62 | 54.78 | 54.66 | 54.64 | 54.53 | mW |
+| ff_cold | 1.98 | 91.28 | 91.21 | 91.20 | 91.08 | mW |
+| ff_hot | 1.62 | 74.15 | 74.10 | 74.10 | 74.02 | mW |
 
 At ff_cold the supply is 1.98 V and the vdd/R lines carry vdd over the low resistors, so
-power there is above 80 mW. The specification sets power at tt only.
+power there is above 80 mW. The specification sets power at tt only. With en low the macro
+draws 1.63 uA at ff_hot and 0.02 uA at ss_cold (below).
 
 ## Model
 
@@ -126,27 +145,31 @@ them, gives each path's conversion gain, its phase from quad gate to output, its
 and its offset. The two paths are told apart by two runs with the Q baseband of either sign.
 
 The model bench runs both block benches, fits, and also runs the whole modulator's sideband
-deck at the same LO, with every record taken 230 ns after the LO starts (below, turn-on).
-Model bench at tt in run S1:
+deck at the same LO, with every record taken 230 ns after the LO starts. Model bench at tt in
+run S2:
 
 | LO | model IRR (dBc) | transistors (dBc) | error (dB) | chain phase error (deg) | mixer phase error (deg) | gain ratio (dB) |
 |---|---|---|---|---|---|---|
-| 0.6 GHz | -67.3 | -65.9 | 1.34 | 0.047 | 0.003 | 0.0006 |
-| 1.0 GHz | -77.6 | -72.5 | 5.06 | 0.016 | -0.005 | 0.0016 |
-| 1.1 GHz | -76.1 | -73.6 | 2.50 | 0.011 | -0.003 | 0.0024 |
-| 1.8 GHz | -52.9 | -53.5 | 0.63 | -0.241 | -0.018 | 0.0028 |
+| 0.6 GHz | -65.9 | -65.8 | 0.13 | 0.049 | 0.009 | 0.0004 |
+| 1.0 GHz | -73.9 | -73.1 | 0.80 | 0.017 | 0.004 | 0.0014 |
+| 1.1 GHz | -73.2 | -74.0 | 0.79 | 0.013 | 0.007 | 0.0022 |
+| 1.8 GHz | -53.3 | -53.1 | 0.20 | -0.245 | -0.002 | 0.0026 |
 
-The specification's 2 dB holds at 0.6 and 1.8 GHz. At 1.0 and 1.1 GHz the transistors' image
-is 72 to 74 dBc down, a phase error of 0.02 degree, which is below what the separate benches
-resolve, and it still moves with the settling time. The row is open after three recorded
-attempts (design notes). The model's own row, its IRR at most -30 dBc at the test LOs, is
-met (-52.9 dBc at worst). In the same run it caught the planted fault that crosses the Q
-buffer's inputs at the top level, which turns the LO chain's Q phase over and puts the model's
-image 52.9 to 77.6 dBc above the wanted sideband.
+The specification's 2 dB holds at every test LO. The 230 ns matter: the decks' own 30 ns
+records are settled to -66 dBc of the wanted sideband, which holds a -42 dBc image to
+0.5 dB, but at 1.0 and 1.1 GHz the image is 73 to 74 dBc down, and there the separate
+benches still move. With every record at 30 ns the same bench disagrees by 8.5 to 26 dB,
+and at 130 ns by 0.8 to 3.8 dB (design notes, `signoff sim` of the model bench at tt). The
+model's own row, its IRR at most -30 dBc at the test LOs, is met (-53.3 dBc at worst). In
+the same run it caught the planted fault that crosses the Q buffer's inputs at the top level,
+which turns the LO chain's Q phase over.
 
 Over the band the model is fitted at each 50 MHz step from the block benches alone, with the
 decks' own 30 ns of settling (`make sweep`, [model_sweep.rst](model_sweep.rst), run M1, 130
-points, none failed). Worst over 0.6 to 1.8 GHz, both bands at 1.05 GHz:
+points, none failed). M1 was made on the design before the settling and power-down change
+(commit 94c06a4) and has not been made again; S2 moves the transistors' worst image by
+under 0.2 dB and CIM3 by 0.4 dB against that design. Worst over 0.6 to 1.8 GHz, both bands
+at 1.05 GHz:
 
 | corner | image rejection (dBc) | LO leakage, no mismatch (dBc) | CIM3 (dBc) | least upper sideband (dBm) |
 |---|---|---|---|---|
@@ -164,18 +187,19 @@ show the level only, not a settled value.
 ## Mismatch
 
 Two mismatch runs at tt. The sign-off runs 16 samples of the whole modulator on transistors
-(run S1), and the model runs 200 draws of its block benches (run M2, `make montecarlo`,
+(run S2), and the model runs 200 draws of its block benches (run M2, `make montecarlo`, made
+on the design before the settling and power-down change, commit 94c06a4,
 [model_montecarlo.rst](model_montecarlo.rst), fixed seeds 1 to 200). Each draw fits the model to
 one mismatch sample of the LO chain and mixer benches. The two benches draw their devices
 separately, so a draw's LO phase error and its path gains and offsets are independent samples
 of the same statistics. Offsets are not trimmed.
 
-| figure | limit | S1, 16 samples, worst | M2, 200 draws, worst | M2 mean | M2 3-sigma | M2 yield at -30 / -28 dBc |
+| figure | limit | S2, 16 samples, worst | M2, 200 draws, worst | M2 mean | M2 3-sigma | M2 yield at -30 / -28 dBc |
 |---|---|---|---|---|---|---|
-| image rejection at 0.6 GHz (dBc) | -30 | -45.3 | -41.5 | -54.0 | -35.0 | 100 % / 100 % |
-| image rejection at 1.8 GHz (dBc) | -30 | -43.1 | -37.2 | -49.1 | -30.7 | 100 % / 100 % |
-| LO leakage at 0.6 GHz (dBc) | -28 | -38.1 | -37.7 | -47.2 | -29.4 | 100 % / 100 % |
-| LO leakage at 1.8 GHz (dBc) | -28 | -38.6 | -37.5 | -47.1 | -29.1 | 100 % / 100 % |
+| image rejection at 0.6 GHz (dBc) | -30 | -47.4 | -41.5 | -54.0 | -35.0 | 100 % / 100 % |
+| image rejection at 1.8 GHz (dBc) | -30 | -42.6 | -37.2 | -49.1 | -30.7 | 100 % / 100 % |
+| LO leakage at 0.6 GHz (dBc) | -28 | -40.7 | -37.7 | -47.2 | -29.4 | 100 % / 100 % |
+| LO leakage at 1.8 GHz (dBc) | -28 | -40.4 | -37.5 | -47.1 | -29.1 | 100 % / 100 % |
 
 The 3-sigma value is the mean plus three standard deviations of the dBc figure, a rough
 bound, because a dBc figure of a random error is far from normal. At 1.8 GHz the draws give a
@@ -187,7 +211,7 @@ offsets are 1.3 mV standard deviation referred to the baseband input.
 
 A `.noise` estimate at tt of the output noise floor into the 100 ohm differential load, with
 the 0 dBm LO and the baseband sources of 50 ohm a side at their common mode (`make noise`,
-[noise.rst](noise.rst), run N1). ngspice has no periodic noise analysis, so the switching is
+[noise.rst](noise.rst), run N2). ngspice has no periodic noise analysis, so the switching is
 taken by hand. Each device counts its noise with the quads held at the crest levels, weighted
 by the mean square of the quads' current steering over the LO period, and its noise at the LO
 crossing for the rest. The LO chain's noise moves the quad crossings and reaches the output as
@@ -199,11 +223,14 @@ phase noise of the carrier.
 | 20 MHz | -145.1 | -142.9 | dBm/Hz |
 | 100 MHz | -145.1 | -142.9 | dBm/Hz |
 
-At 20 MHz the mixers and load give -156.8 dBm/Hz (1.8 GHz) and the LO chain -145.4 dBm/Hz, so
-the LO chain's phase noise sets the floor. The poly resistors make their 4kTR noise in
+At 20 MHz the mixers and load give -156.7 dBm/Hz (1.8 GHz) and the LO chain -145.4 dBm/Hz, so
+the LO chain's phase noise sets the floor. The totals are those of the design before the
+settling and power-down change to 0.1 dB: the shorter balun, follower and bench-current
+filters drive gates shared by both sides, and the buffers' sink filters keep their corner
+with a third of the resistance. The poly resistors make their 4kTR noise in
 `.noise` (checked on one load segment). The estimate leaves out supply noise, the bench
 current's noise and the LO generator's own phase noise. Counting the first four buffer
-stages' noise over the real, limited gate slope instead would put the LO part at -109.6 dBc/Hz,
+stages' noise over the real, limited gate slope instead would put the LO part at -109.5 dBc/Hz,
 near -117 dBm/Hz on the -7.8 dBm carrier at 1.8 GHz, which is the bound to use where the estimate's correction for
 limiting is not trusted.
 
@@ -213,39 +240,80 @@ Two blocks are self-biased or looped, both in the bias block. The constant-gm re
 beta multiplier on res_high_po) has a start-up circuit with a DC path, so zero current is not
 an operating point. The swing line (LO buffers' last stage) and the mixer line (mixer sinks)
 each come from a vdd/R loop, an amplifier that holds a resistor's drop at a share of vdd. The
-balun, filters, buffers, mixers and followers are open loop. Rows of run S1, worst over the
+balun, filters, buffers, mixers and followers are open loop. Rows of run S2, worst over the
 corners they run at:
 
 | row | bench | limit | worst | where |
 |---|---|---|---|---|
-| startup_fast: reference current 1 us after a 1 us supply ramp, share of DC | startup | 0.95 | 0.996 | ss_cold |
+| startup_fast: reference current 1 us after a 1 us supply ramp, share of DC | startup | 0.95 | 0.9999 | ff_hot |
 | startup_slow: the same after a 1 ms ramp | startup | 0.95 | 1.000 | ss_cold, ff_hot |
 | startup_dc: least share over a DC sweep of vdd from 1.62 to 1.98 V | startup | 0.9 | 1.000 | ss_cold, ff_hot |
 | startup_dc_level: reference current in that sweep | startup | 10 uA | 12.2 uA | ss_cold |
-| loop_swing_pm: phase margin of the swing line's loop | bias_loop | 60 deg | 87.2 deg | ff_hot |
-| loop_mix_pm: phase margin of the mixer line's loop | bias_loop | 60 deg | 87.2 deg | ff_hot |
+| startup_en: reference current 1 us after en rises from a 10 us power-down | startup | 0.95 | 1.000 | ss_cold, ff_hot |
+| loop_swing_pm: phase margin of the swing line's loop | bias_loop | 60 deg | 86.9 deg | ff_hot |
+| loop_mix_pm: phase margin of the mixer line's loop | bias_loop | 60 deg | 86.9 deg | ff_hot |
 
-Turn-on after the LO starts is slower than the 30 ns the sign-off records allow. The LO
-buffers' AC-coupled gate bias and their tail filters take a kick from the LO and settle with
-time constants near 100 ns. The same run's sideband deck at tt gives, 30 ns and 230 ns after
-the LO starts (the latter inside the model bench):
+### Settling after the LO starts
 
-| LO | image rejection at 30 ns / 230 ns (dBc) | LO leakage at 30 ns / 230 ns (dBc) | power at 30 ns / 230 ns (mW) |
+The sign-off records start 30 ns after the LO. When the LO starts, the limiting stages' tails
+rise 0.1 to 0.25 V and kick the LO buffers' sink gate nodes through the sinks' Cgd. Each of
+those filters keeps its corner (near 2 MHz) with three times the capacitance behind a third of
+the resistance, so the kick is a third as large and the records are settled ones. The
+settling bench runs the sideband deck on to 480 ns and compares its 30 ns record with the one
+that starts 400 ns later, tone by tone (run S2, transistors):
+
+| corner | LO | image change (dBc) | CIM3 change (dBc) | wanted sideband change (dB) |
+|---|---|---|---|---|
+| tt | 0.6 GHz | -81.2 | -77.3 | 0.001 |
+| tt | 1.8 GHz | -69.3 | -70.6 | 0.000 |
+| ss_hot | 0.6 GHz | -76.5 | -77.1 | 0.002 |
+| ss_hot | 1.8 GHz | -72.6 | -70.2 | 0.016 |
+| ff_hot | 0.6 GHz | -90.9 | -86.3 | 0.008 |
+| ff_hot | 1.8 GHz | -71.9 | -80.3 | 0.011 |
+| limit | | -66 | -65 | 0.05 |
+
+The changes are phasor differences relative to the late wanted sideband. The limits hold a
+-42 dBc image and a -40 dBc CIM3 to 0.5 dB. Images far below that, such as the 73 to 74 dBc
+at tt near 1 GHz, still move at that level, which is why the model bench takes its records
+after 230 ns. S2 ran this bench at a 4 ps step; it now runs at 8 ps, which moved its figures
+by under 0.2 dB (tt and ss_hot at 1.8 GHz).
+
+### Power-down and turn-on
+
+With en low, PMOS headers open every resistor divider in the macro, nbias, the constant-gm
+line and both vdd/R lines are pulled to zero, the constant-gm core is held off with its
+start-up disabled, and the references' PMOS gates are pulled to vdd. The bench current still
+flows into ibias and on to vss inside the bias block. The turn-on bench holds en low for
+300 ns with the LO, the baseband and the bench current running, averages the macro's own
+supply current over the last 100 ns, then raises en with a 1 ns edge through 1 kohm and
+records the output for 1.3 us (run S2, transistors, 1.8 GHz):
+
+| figure | ss_cold | ff_hot | limit |
 |---|---|---|---|
-| 0.6 GHz | -63.1 / -65.9 | -66.9 / -84.1 | 73.95 / 72.96 |
-| 1.0 GHz | -64.4 / -72.5 | -62.0 / -77.9 | 73.83 / 72.88 |
-| 1.1 GHz | -64.0 / -73.6 | -61.1 / -76.8 | 73.80 / 72.87 |
-| 1.8 GHz | -56.1 / -53.5 | -57.0 / -72.2 | 73.55 / 72.77 |
+| supply current with en low, from a transient (uA) | 0.02 | 1.63 | 10, at ff_hot |
+| turn-on time (ns) | 860 | 715 | 1000 |
+| turn-on aim (ns) | missed | missed | 200 (stretch) |
 
-The rows are judged on the first record, and at tt image rejection and LO leakage stay 23 dB
-or more inside their limits in both. A transmitter that
-needs its image and carrier settled to the -55 dBc level should allow about 0.5 us after the
-LO is applied.
+The turn-on time runs from en rising until every later 50 ns record has its wanted sideband
+within 0.1 dB and its image within -66 dBc of the last record. At ss_cold the output appears
+about 450 ns after en rises: nbias recharges the balun and follower filters from the bench
+current, the constant-gm core starts, and the vdd/R loop amplifiers slew their PMOS gates down
+from vdd. The wanted sideband is within 0.1 dB some 750 ns after en, and the image then
+settles with the LO buffers' sink filters, whose time constant near 90 ns the LO kick needs.
+The 200 ns aim would need a faster start of the references and a boost of the line currents
+during turn-on, which this design does not have. The turn-on bench runs at 1.8 GHz only. S2
+ran it at a 10 ps step; it now runs at 20 ps, which gave the same turn-on times and 1.61 uA
+at ff_hot. An
+open en is held low by the weak pull-down, so the macro powers down.
 
 ## Plots
 
 Made by `make plots` (`proquad/plots.py`) from the M1 and M2 tables and the sideband runs of
-P1, and by `make layout-png` from the drawn generator.
+P1, and by `make layout-png` from the drawn generator. M1, M2 and P1 were made on the design
+before the settling and power-down change (commit 94c06a4) and have not been made again.
+Between the two designs the output and CIM3 at the test LOs moved by 0.5 dB or less, and the
+image rejection by up to 4 dB (tt, 1.0 GHz: -64.4 dBc then, -68.5 dBc in S2), because the
+earlier 30 ns records were not settled.
 
 Image rejection and upper sideband over the band, the model (lines, run M1) with the
 transistors at the four test LOs (circles, run P1), at every corner:
@@ -270,11 +338,13 @@ The drawn quadrature generator (`make layout-png`):
 
 | run | what | source | command |
 |---|---|---|---|
-| S1 | every row of the sign-off at the five corners, 16 mismatch samples at tt, the model bench at tt | transistors (schematic, extracted quadrature generator), and the model in the model bench | `make layout`, then `signoff run signoff/proquad.toml` on a clean clone of commit 94c06a4 |
+| S2 | every row of the sign-off at the five corners, 16 mismatch samples at tt, the model bench at tt, the settling and turn-on benches, and the quadrature generator's own sign-off | transistors (schematic, extracted quadrature generator), and the model in the model bench | `make layout`, then `signoff run signoff/proquad.toml` (SIGNOFF OPEN, only the out-of-reach own row open) and `signoff run signoff/qgen.toml` (SIGNOFF PASS) on a clean clone of commit 44fb916 |
+| B1 | baseband common mode and amplitude at the five corners, 90 sideband runs | transistors | `make bb-range` (`python3 -m proquad.bb_range`), commit in [bb_range.rst](bb_range.rst) |
+| X1 | each bench at six crossings of the specification's ranges | transistors | `make crossings` (`python3 -m proquad.crossings`), commit in [crossings.rst](crossings.rst) |
+| N2 | output noise floor at tt | `.noise` estimate of the transistors | `make noise` (`python3 -m proquad.noise --table`), commit in [noise.rst](noise.rst) |
+| L1 | LO drive range, 70 sideband runs | transistors | `make lo-range` (`python3 -m proquad.lo_range`), commit in [lo_range.rst](lo_range.rst) |
 | M1 | the model every 50 MHz at the five corners | model, fitted from transistor block benches | `make sweep` (`python3 -m proquad.sweep sweep --jobs 6`) on the working tree that was committed as 94c06a4, table rewritten with `--reuse` |
 | M2 | the model over 200 mismatch draws at tt | model, fitted from transistor block benches | `make montecarlo` at commit 94c06a4 with uncommitted changes outside the model, the 1.8 GHz half run by its own `signoff sim` line at six jobs, table written with `--reuse` |
-| N1 | output noise floor at tt | `.noise` estimate of the transistors | `make noise` (`python3 -m proquad.noise --table`), commit in [noise.rst](noise.rst) |
-| L1 | LO drive range, 70 sideband runs | transistors | `make lo-range` (`python3 -m proquad.lo_range`) at commit 94c06a4 with uncommitted changes outside the benches and circuits |
-| P1 | sideband at the five corners for the band plot and the spectrum | transistors | `make plots` (its `signoff sim` line at two jobs, then the plots with `--reuse`) |
+| P1 | sideband at the five corners for the band plot and the spectrum | transistors | `make plots` at commit 94c06a4 (its `signoff sim` line at two jobs, then the plots with `--reuse`) |
 
 The generated tables name their commands and commits in their first lines.
