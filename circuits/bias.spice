@@ -9,7 +9,7 @@ xenp pwrdn en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xonn en_on pwrdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; drives the reference pull-ups only
 xonp en_on pwrdn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; 2x for equal edges
 * weak pull-down, five long devices in series: an open en powers the macro down, and a
-* driven high en sinks about 1 uA
+* driven high en sinks 1 to 3 uA (ss_cold to ff_cold, operating point)
 xenpd1 en vdd en_pd1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; 40 um of channel in all
 xenpd2 en_pd1 vdd en_pd2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; series segment
 xenpd3 en_pd2 vdd en_pd3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; series segment
@@ -40,8 +40,9 @@ xpdngm ngm pwrdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 
 * start-up
 * A weak pull-up holds start_gate high while the core is off, so zero current is no
-* operating point. In power-down the pull-up is off and start_gate is held low. xsu pulls the PMOS diode alone, because injecting into gm_gate would
-* stack a PMOS and an NMOS diode, which do not conduct at 1.62 V and -40 C.
+* operating point. In power-down the pull-up is off and start_gate is held low. xsu pulls
+* the PMOS diode alone, because injecting into gm_gate would stack a PMOS and an NMOS
+* diode, which do not conduct at 1.62 V and -40 C.
 xsupull start_gate pwrdn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; 2.4 uA at most, at ff_cold
 xsuoff start_gate gm_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one unit, far stronger than the pull-up
 xsu gm_drain start_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; long and narrow, a kick of tens of uA

@@ -321,9 +321,9 @@ law came from these cases, and were reviewed before they were built (next sectio
      - medium
      - The decks' own records are settled to the settling rows, but the model is compared
        on images 65 to 73 dBc down, which the 30 ns records do not resolve (8 to 26 dB of
-       error, against 0.2 to 0.9 dB at 230 ns). The model bench keeps 230 ns and the CI
-       time is given in the closing note of each landing.
-     - CI time; ``model_agreement``.
+       error, against 0.2 to 0.9 dB at 230 ns). The model bench keeps 230 ns and runs two
+       decks at a time, and the settling and turn-on benches run at 8 and 20 ps steps.
+     - the time of a whole CI run; ``model_agreement``.
 
 Review of the settling, power-down and qbias change
 ---------------------------------------------------
@@ -404,7 +404,7 @@ no simulation of its own. It found the three low-severity cases below.
        half-biased, and at mid-rail the inverter alone drew tens of uA.
      - low
      - A weak pull-down of five long NMOS in series holds an open en low (the macro
-       powered down). A driven-high en sinks about 1 uA.
+       powered down). A driven-high en sinks 1.2 to 2.8 uA (ss_cold to ff_cold).
      - read; pin table.
    * - Q3
      - The turn-on, power-down and bias figures quoted for the change came from trial runs

@@ -142,7 +142,7 @@ bench, `en` low from 10 to 20 us: 1.000 of its DC current 1 us after `en` rises,
 and ff_hot). The last part of the turn-on is the LO buffers' sink filters settling with a
 time constant near 90 ns, which the LO kick needs (below), so the 200 ns aim is not met. An
 open `en` is held low by a weak pull-down, so the macro powers down, and a driven-high `en`
-sinks about 1 uA.
+sinks 1.2 to 2.8 uA.
 
 The benches' 30 ns records are settled ones. When the LO starts, the limiting stages' tails
 rise 0.1 to 0.25 V and kick the buffers' sink gate nodes through the sinks' Cgd. Each of
@@ -183,9 +183,9 @@ bias block, so no RTL, reset test or OpenROAD flow applies.
 |---|---|
 | vdd, vss | 1.62 to 1.98 V, -40 to 85 C |
 | lo_in | 0 dBm available from 50 ohm (0.632 V open-circuit peak), 0.6 to 1.8 GHz, third harmonic -50 dBc or lower. Terminated in 50 ohm and AC-coupled on chip. A bench generator needs a low-pass filter to meet the harmonic limit. The rows are signed off at 0 dBm, and the sideband rows hold from -6 to +6 dBm at the five corners at 0.6 and 1.8 GHz (`doc/lo_range.rst`). |
-| bb_ip/bb_in, bb_qp/bb_qn | 300 mV peak differential each from 50 ohm, DC-coupled, common mode 1.13 V. I leads Q by 90 degrees for the upper sideband. The common mode from 1.03 to 1.23 V and the amplitude up to 500 mV peak differential were run at the five corners (`doc/bb_range.rst`). |
+| bb_ip/bb_in, bb_qp/bb_qn | 300 mV peak differential each from 50 ohm, DC-coupled, common mode 1.13 V. I leads Q by 90 degrees for the upper sideband. From 1.03 to 1.23 V of common mode every sideband row holds at the five corners, and up to 500 mV peak differential CIM3 stays at -35.7 dBc or better (`make bb-range`, run B1, `doc/bb_range.rst`). |
 | band | 0 selects 0.6 to 1.05 GHz, 1 selects 1.05 to 1.8 GHz. CMOS level, static. |
-| en | 1 runs the macro, 0 powers it down (CMOS level). An open pin is held low by a weak pull-down, and a high level sinks about 1 uA. |
+| en | 1 runs the macro, 0 powers it down (CMOS level). An open pin is held low by a weak pull-down, and a high level sinks 1.2 to 2.8 uA (ss_cold to ff_cold, bias block operating point). |
 | out_p/out_n | into 100 ohm differential and 0.3 pF on each side. The DC level follows the followers' gate bias and Vgs: 0.660 V at tt, 0.487 V at ss_hot, 0.453 V at ss_cold, 0.857 V at ff_cold and 0.584 V at ff_hot (S2). A PA driver takes it through series capacitors, or with an input common-mode range of 0.45 to 0.86 V. |
 | ibias | 100 uA sunk into the pin, constant over supply and temperature (not tracking a resistor); pin at about 0.75 V. It sets the balun and follower currents and the tails of the two vdd/R loops. The constant-gm and vdd/R lines are made on chip. |
 

@@ -43,9 +43,19 @@ output power, and power at tt) holds at all five corners at 0.6 and 1.8 GHz, mea
 steps from -6 to +6 dBm (run L1, transistors, table in [lo_range.rst](lo_range.rst)). These
 are the ends of the measured range, not limits found. The output moves by less than 0.1 dB
 over the range, because the buffers limit. Image rejection at 0.6 GHz worsens as the LO rises
-(at ss_hot from -57.8 dBc at -6 dBm to -44.9 dBc at +6 dBm) and keeps 14 dB of margin. The
+at ss_hot (from -59.0 dBc at -6 dBm to -44.5 dBc at +6 dBm) and keeps 14 dB of margin. The
 block rows of the LO chain and mixer benches are signed off at 0 dBm only. The baseband runs
 at 25 MHz in the model's fits where the LO is no multiple of 20 MHz.
+
+The baseband common mode and amplitude were swept at the five corners at 0.6 and 1.8 GHz
+(run B1, transistors, table in [bb_range.rst](bb_range.rst), 90 sideband runs, none failed).
+From 1.03 to 1.23 V of common mode at 300 mV peak differential every specification row of
+the sideband bench holds at every corner and LO: image rejection -42.5 dBc or better, CIM3
+-37.0 dBc or better (ff_cold, 1.8 GHz, at 1.03 V) and the output -8.76 dBm or more. Up to
+500 mV peak differential at 1.13 V, CIM3 stays at -35.7 dBc or better (ff_cold, 1.8 GHz) and
+the output rises to -5.07 dBm at ff_hot. At 200 mV the output falls below -10 dBm at seven of
+the ten corner and LO points (-12.29 dBm at ff_hot, 1.8 GHz), because the output row is set
+at the specification's 300 mV.
 
 ## Pins
 
@@ -55,7 +65,7 @@ at 25 MHz in the model's fits where the LO is no multiple of 20 MHz.
 | lo_in | single-ended LO, terminated in 50 ohm and AC-coupled on chip. A bench generator needs a low-pass filter to meet the harmonic limit. |
 | bb_ip/bb_in, bb_qp/bb_qn | baseband pairs, DC-coupled. I leads Q by 90 degrees for the upper sideband. |
 | band | 0 selects 0.6 to 1.05 GHz, 1 selects 1.05 to 1.8 GHz. CMOS level, static. |
-| en | 1 runs the macro, 0 powers it down. An open pin is held low by a weak pull-down (the macro powers down), and a high level sinks about 1 uA. |
+| en | 1 runs the macro, 0 powers it down. An open pin is held low by a weak pull-down (the macro powers down), and a high level sinks 1.2 to 2.8 uA (ss_cold to ff_cold, bias block operating point). |
 | out_p/out_n | output. Its DC level is set by the followers' gate bias and Vgs, so it moves with the corner (below). |
 | ibias | bench current, pin at about 0.75 V when running. It sets the balun and follower currents and the tails of the two vdd/R loops. With en low it flows to vss through the bias block. |
 
