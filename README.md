@@ -182,7 +182,7 @@ bias block, so no RTL, reset test or OpenROAD flow applies.
 | pin | level |
 |---|---|
 | vdd, vss | 1.62 to 1.98 V, -40 to 85 C |
-| lo_in | 0 dBm available from 50 ohm (0.632 V open-circuit peak), 0.6 to 1.8 GHz, third harmonic -50 dBc or lower. Terminated in 50 ohm and AC-coupled on chip. A bench generator needs a low-pass filter to meet the harmonic limit. The rows are signed off at 0 dBm, and the sideband rows hold from -6 to +6 dBm at the five corners at 0.6 and 1.8 GHz (`doc/lo_range.rst`). |
+| lo_in | 0 dBm available from 50 ohm (0.632 V open-circuit peak), 0.6 to 1.8 GHz, third harmonic -50 dBc or lower. Terminated in 50 ohm and AC-coupled on chip. A bench generator needs a low-pass filter to meet the harmonic limit. The rows are signed off at 0 dBm, and the sideband rows hold from -6 to +6 dBm at the five corners at 0.6 and 1.8 GHz (`make lo-range`, run L1, `doc/lo_range.rst`). |
 | bb_ip/bb_in, bb_qp/bb_qn | 300 mV peak differential each from 50 ohm, DC-coupled, common mode 1.13 V. I leads Q by 90 degrees for the upper sideband. From 1.03 to 1.23 V of common mode every sideband row holds at the five corners, and up to 500 mV peak differential CIM3 stays at -35.7 dBc or better (`make bb-range`, run B1, `doc/bb_range.rst`). |
 | band | 0 selects 0.6 to 1.05 GHz, 1 selects 1.05 to 1.8 GHz. CMOS level, static. |
 | en | 1 runs the macro, 0 powers it down (CMOS level). An open pin is held low by a weak pull-down, and a high level sinks 1.2 to 2.8 uA (ss_cold to ff_cold, bias block operating point). |
