@@ -100,6 +100,7 @@ reviews (same run, worst over the corners each runs at).
 | bias_gm_line | constant-gm unit current | 10 to 36 uA | 12.2 and 31.5 | ss_cold and ff_hot |
 | bias_swing_law, bias_mix_law | unit current times R over vdd | 0.279 to 0.308 | 0.294 to 0.300 | ss_cold, ff_cold |
 | model_irr | the model's image rejection at the four test LOs, tt | -30 dBc | -53.3 | tt, 1.8 GHz |
+| model_fit_irr | the model fitted from the block benches' 30 ns records at 1.8 GHz, tt (added after S2) | -30 dBc | -52.1 | tt, 1.8 GHz, `signoff sim` of the model_fit bench on the tree that added the row |
 
 The locked start-up and loop rows hold as well: the reference current 1 us after a 1 us or
 1 ms supply ramp and over a DC sweep of vdd is at least 0.9999 of its DC value, at 12.2 uA
@@ -253,7 +254,8 @@ sideband run at the five corners). The recorded runs share one runner, `proquad/
 sideband run at tt and 1.8 GHz takes 29 s of CPU on one thread (measured with `/usr/bin/time`
 on the deck that `make sideband` writes, with signoff's `.spiceinit`). The budget is 60 s.
 The model bench's records start 230 ns after the LO, and it runs two decks at a time, so each
-of its four LOs takes about 2.5 minutes; the planted fault on the model runs it once more.
+of its four LOs takes about 2.5 minutes. The planted fault on the model aims at the short
+model_fit bench (the fit alone, at 30 ns and 1.8 GHz, about a minute).
 The settling bench runs 480 ns and the turn-on bench 1.6 us, about 2 and 4 minutes of one
 core a run. CI aims at 20 minutes on 8 cores.
 

@@ -172,7 +172,8 @@ benches still move. With every record at 30 ns the same bench disagrees by 8.5 t
 and at 130 ns by 0.8 to 3.8 dB (design notes, `signoff sim` of the model bench at tt). The
 model's own row, its IRR at most -30 dBc at the test LOs, is met (-53.3 dBc at worst). In
 the same run it caught the planted fault that crosses the Q buffer's inputs at the top level,
-which turns the LO chain's Q phase over.
+which turns the LO chain's Q phase over. That fault now aims at a shorter own row, the model
+fitted from the block benches' 30 ns records at 1.8 GHz (`model_fit`, -52.1 dBc at tt in a `signoff sim` run of that bench).
 
 Over the band the model is fitted at each 50 MHz step from the block benches alone, with the
 decks' own 30 ns of settling (`make sweep`, [model_sweep.rst](model_sweep.rst), run M1, 130
