@@ -242,6 +242,14 @@ Benches
   mixer runs beside each other. The two turn-on runs started last and ended the spec phase,
   so the turn-on bench runs at a 20 ps step, which gave the same turn-on times as 10 ps
   (860 and 710 ns) and a power-down current of 1.61 against 1.63 uA at ff_hot.
+- With those steps, CI on a clean clone of f2f3cc8 still took 28 minutes on 8 idle cores:
+  spec 1227 s and faults 329 s. The runs start in the order of the rows, so the two turn-on
+  runs, the longest, started after 913 s and ended the spec phase, and the model bench's two
+  decks at a time put twelve simulations on eight cores while the settling runs were under
+  way. The model fault reran the model bench at its four LOs. The turn-on rows now come first
+  among the own rows, and the model fault aims at an own row on a short bench, the model
+  fitted from the block benches' 30 ns records at 1.8 GHz without the sideband deck
+  (``model_fit``, about a minute).
 - The sideband deck had a ``.tran`` card and ran the analysis again from its control block.
   The second run failed the power measure and doubled the CPU time. The analysis now runs
   from the control block only.

@@ -322,7 +322,8 @@ law came from these cases, and were reviewed before they were built (next sectio
      - The decks' own records are settled to the settling rows, but the model is compared
        on images 65 to 73 dBc down, which the 30 ns records do not resolve (8 to 26 dB of
        error, against 0.2 to 0.9 dB at 230 ns). The model bench keeps 230 ns and runs two
-       decks at a time, and the settling and turn-on benches run at 8 and 20 ps steps.
+       decks at a time, the settling and turn-on benches run at 8 and 20 ps steps, and the
+       model's planted fault aims at a short fit-only bench.
      - the time of a whole CI run; ``model_agreement``.
 
 Review of the settling, power-down and qbias change
