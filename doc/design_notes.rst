@@ -250,6 +250,12 @@ Benches
   among the own rows, and the model fault aims at an own row on a short bench, the model
   fitted from the block benches' 30 ns records at 1.8 GHz without the sideband deck
   (``model_fit``, about a minute).
+- CI on a clean clone of 0d0fbe7 then took 21.7 minutes: spec 1121 s, faults 68 s, and the
+  quadrature generator's sign-off about 105 s after it. Every run takes about twice its
+  single-run time when eight run at once, and the fit-only model bench, whose row came late,
+  started last. That bench's row now follows the turn-on rows, and CI runs both sign-off
+  configurations at once, so the generator's runs fill the cores that the modulator's last
+  runs leave idle.
 - The sideband deck had a ``.tran`` card and ran the analysis again from its control block.
   The second run failed the power measure and doubled the CPU time. The analysis now runs
   from the control block only.

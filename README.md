@@ -269,7 +269,8 @@ chain, mixer, bias and start-up benches. `signoff/qgen.toml` includes the locked
 and signs off the drawn generator alone: DRC, LVS, its extraction and the quadrature row at
 every corner, with a planted layout fault. `signoff/pending` lists every row that is not met yet, with its
 best figure, and every part of the specification that is not built yet. CI (`.ci/run`) runs the
-tests, then `signoff run` on every configuration, and prints the pending list. The design notes
+tests, then `signoff run` on both configurations at once, each into its own log, and prints
+the logs and the pending list. The design notes
 (`doc/design_notes.rst`) keep each failure met and the attempts on open rows, and the review
 table (`doc/design_review.rst`) keeps the faults found in the plan, the first cut, the bias
 change, the signed-off design and the settling and power-down change, with the rows that
