@@ -131,7 +131,7 @@ Settling after the LO starts
   -71.0 dBc at tt. The added capacitance is NMOS gate (1000 and 640 um2 a buffer), which
   sits in inversion at the line's Vgs at every corner and takes about 40% of a MIM's
   charge at turn-on. Settling bench now: -69.3 dBc image (tt, 1.8 GHz), -70.2 dBc CIM3 and
-  0.015 dB (ss_hot, 1.8 GHz).
+  0.016 dB (ss_hot, 1.8 GHz), run S2.
 
 Power-down and turn-on
 ----------------------
@@ -156,6 +156,11 @@ Power-down and turn-on
   bias1 divider at 12 over 38 kohm. Turn-on is then 860 ns at ss_cold and 710 ns at ff_hot
   (1.8 GHz), inside the 1 us row. The last part is the image settling with the sink filters'
   time constant near 90 ns, which the LO kick needs, so the 200 ns aim is not met.
+- With the 20 uA tail, the loop amplifier's mirror-side input device had 0.056 V of Vds at
+  ss_cold behind a 4 um PMOS load, and the reference offset grew to 0.9%. The loads are
+  16 um wide now (law 0.2938 at ss_cold, phase margin 86.9 degrees or more).
+- en reached only an inverter, so an open pin left the macro undefined. Five long NMOS in
+  series pull it low (the macro powers down), and a driven-high en sinks 1.2 to 2.8 uA.
 
 Quad gate bias
 --------------
