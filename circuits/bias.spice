@@ -53,7 +53,7 @@ xpdsu start_gate pwrdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 * leaves no headroom at 1.62 V and -40 C. Its tail is mirrored from the bench current, so
 * the loop needs no start-up. xswa senses the resistor on the diode side of the load, so
 * the loop is negative.
-xswhd swing_top pwrdn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; divider header, about 0.3% of the divider
+xswhd swing_top pwrdn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; divider header, under 1% of the divider
 xswtop1 swing_top swing_div1 vss sky130_fd_pr__res_high_po w=0.35 l=30 ; five equal segments, reference at 0.6 vdd
 xswtop2 swing_div1 swing_ref vss sky130_fd_pr__res_high_po w=0.35 l=30 ; equal segment
 xswbot1 swing_ref swing_div2 vss sky130_fd_pr__res_high_po w=0.35 l=30 ; equal segment
@@ -75,7 +75,7 @@ xswpu swing_gate en_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 xswpd nswing pwrdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; line at zero in power-down
 
 * vdd/R reference for the mixer sinks, a copy of the swing one
-xmxhd mix_top pwrdn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; divider header, about 0.3% of the divider
+xmxhd mix_top pwrdn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; divider header, under 1% of the divider
 xmxtop1 mix_top mix_div1 vss sky130_fd_pr__res_high_po w=0.35 l=30 ; five equal segments, reference at 0.6 vdd
 xmxtop2 mix_div1 mix_ref vss sky130_fd_pr__res_high_po w=0.35 l=30 ; equal segment
 xmxbot1 mix_ref mix_div2 vss sky130_fd_pr__res_high_po w=0.35 l=30 ; equal segment
@@ -97,7 +97,7 @@ xmxpu mix_gate en_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 xmxpd nmix pwrdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; line at zero in power-down
 
 * filter common mode, 1/12 of vdd
-xvchd vcm_top pwrdn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; divider header, about 1% of xrvt
+xvchd vcm_top pwrdn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; divider header, 1 to 2% of xrvt
 xrvt vcm_top vcm vss sky130_fd_pr__res_high_po w=0.69 l=22.2     ; 11 kohm
 xrvb vcm vss vss sky130_fd_pr__res_high_po w=1.41 l=3.13     ; 1 kohm, 150 uA divider
 xcvc vcm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40            ; 3.2 pF

@@ -11,7 +11,7 @@ xcin in_tap gate1_p sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF, far above
 xrgate1 gate1_p bias1 vss sky130_fd_pr__res_high_po w=1 l=60.31   $ 20 kohm, negligible load on the tap
 
 * first pair gate bias
-xhd1 bias1_top pwrdn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ divider header, about 2% of xrbias1_top
+xhd1 bias1_top pwrdn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ divider header, 2 to 3% of xrbias1_top
 xrbias1_top bias1_top bias1 vss sky130_fd_pr__res_high_po w=1 l=24.65   $ 8.4 kohm, gate at 0.86 vdd keeps the sinks above 0.3 V
 xrbias1_bottom bias1 vss vss sky130_fd_pr__res_high_po w=1 l=157.44   $ 51.6 kohm, 27 uA divider at 1.62 V
 xcbias1 bias1 vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6   $ 4 pF, AC ground for the reference gate
@@ -41,7 +41,7 @@ xccouple2_p out1_p gate2_p sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2   $ 1.5 pF, 
 xccouple2_n out1_n gate2_n sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2   $ matches xccouple2_p
 xrgate2_p gate2_p bias2 vss sky130_fd_pr__res_high_po w=1 l=60.31   $ 20 kohm, negligible load on out1
 xrgate2_n gate2_n bias2 vss sky130_fd_pr__res_high_po w=1 l=60.31   $ matches xrgate2_p
-xhd2 bias2_top pwrdn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ divider header, about 2% of xrbias2_top
+xhd2 bias2_top pwrdn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ divider header, 2 to 3% of xrbias2_top
 xrbias2_top bias2_top bias2 vss sky130_fd_pr__res_high_po w=1 l=29.26   $ 9.9 kohm, gate at 0.835 vdd
 xrbias2_bottom bias2 vss vss sky130_fd_pr__res_high_po w=1 l=152.83   $ 50.1 kohm, 27 uA divider at 1.62 V
 xcbias2 bias2 vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6   $ 4 pF, bias decoupling
@@ -65,7 +65,7 @@ xcx2_np gate2_n lo_p sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0   $ 20 fF, same
 xcx2_nn gate2_n lo_n sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0   $ 20 fF, same
 
 * bias filter
-xrfilt nbias nbias_filt vss sky130_fd_pr__res_high_po w=1 l=15.1   $ 5 kohm, a 4 MHz pole with xcfilt and the sink gates, which turn-on charges in some 100 ns
+xrfilt nbias nbias_filt vss sky130_fd_pr__res_high_po w=1 l=15.1   $ 5 kohm, a 4 MHz pole with xcfilt and the sink gates
 xcfilt nbias_filt vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
 
 * estimated wire load

@@ -8,7 +8,7 @@
 * When the LO starts, the limiting tails t5 and t6 rise by 0.1 to 0.25 V and kick both sink
 * gate nodes through the sinks' Cgd. Three times the capacitance behind a third of the
 * resistance keeps the filter corner and cuts that kick threefold. The added capacitance is
-* NMOS gate, in inversion at the line's Vgs, so it takes a third of a MIM's charge at turn-on.
+* NMOS gate, in inversion at the line's Vgs, so it takes about 40% of a MIM's charge at turn-on.
 xrgm ngm sink_gm vss sky130_fd_pr__res_high_po w=0.35 l=6.83 ; 6.7 kohm, corner near 2 MHz
 xcgm sink_gm vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF
 xmgm vss sink_gm vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=25 mult=25 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 1000 um2, about 8 pF, with 3 pF of sink gates
@@ -18,8 +18,8 @@ xmsw vss sink_sw vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=16 mult=16 ad=2.9 as
 
 * gate bias of stages 1 to 5 at 0.76 vdd
 * The first tail needs 0.25 V at ss_cold, where the input pair Vgs reaches 0.93 V. The
-* divider is stiff enough to recharge the coupling capacitors in some 40 ns at turn-on.
-xhd bias1_top pwrdn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; divider header, about 3% of xrtop
+* divider recharges the coupling capacitors with a time constant near 35 ns at turn-on.
+xhd bias1_top pwrdn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; divider header, a few percent of xrtop
 xrtop bias1_top bias1 vss sky130_fd_pr__res_high_po w=0.35 l=12 ; 12 kohm with the header, 36 uA divider
 xrbot bias1 vss vss sky130_fd_pr__res_high_po w=0.35 l=40.3 ; 38 kohm
 xcb1 bias1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF keeps the gate bias quiet

@@ -15,7 +15,7 @@ xrln4 vdd if_n vss sky130_fd_pr__res_high_po w=2.85 l=3.89   ; matched segment
 
 * follower gate bias at 0.85 vdd
 * The followers are AC-coupled so that the load drop is not tied to their gate level.
-xhd gate_top pwrdn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; divider header, about 2% of xrgt
+xhd gate_top pwrdn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; divider header, 2 to 4% of xrgt
 xrgt gate_top gate_bias vss sky130_fd_pr__res_high_po w=0.69 l=12  ; 6 kohm top, 0.85 vdd
 xrgb gate_bias vss vss sky130_fd_pr__res_high_po w=0.69 l=80  ; 40 kohm bottom
 xcgb gate_bias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20        ; 0.8 pF divider bypass
@@ -33,7 +33,7 @@ xfp vdd gate_p out_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=48 mult=48 ad=1.45
 xfn vdd gate_n out_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=48 mult=48 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matched
 
 * sinks, 250 units of 20 uA each
-xrnb nbias sink_gate vss sky130_fd_pr__res_high_po w=0.35 l=5   ; 5 kohm, bias line filter, its noise does not reach the output band
+xrnb nbias sink_gate vss sky130_fd_pr__res_high_po w=0.35 l=5   ; 5 kohm, bias line filter, its noise is common to both followers
 xcnb sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20         ; 0.8 pF
 xsp out_p sink_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=250 mult=250 ad=0.58 as=0.58 pd=4.29 ps=4.29 ; 5 mA, drains shared in pairs
 xsn out_n sink_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=250 mult=250 ad=0.58 as=0.58 pd=4.29 ps=4.29 ; matched
