@@ -261,6 +261,13 @@ Benches
   started last. That bench's row now follows the turn-on rows, and CI runs both sign-off
   configurations at once, so the generator's runs fill the cores that the modulator's last
   runs leave idle.
+- That gave 21.6 minutes on a clean clone of 210d65d (spec 1210 s with both configurations
+  at once, faults 67 s), the same as before. The sideband deck takes 36 s of one core alone
+  and 80 to 100 s when eight runs share the machine, so the run is bound by its total work,
+  about 8,500 run-seconds, and not by the order. The model bench is about a quarter of it.
+  With every record at 30 ns it would cost a quarter as much and bring CI near 18 minutes,
+  but the model's agreement row would then miss by 8.5 to 26 dB, so the bench keeps 230 ns
+  and CI stays over its 20 minute aim.
 - The sideband deck had a ``.tran`` card and ran the analysis again from its control block.
   The second run failed the power measure and doubled the CPU time. The analysis now runs
   from the control block only.

@@ -257,7 +257,10 @@ The model bench's records start 230 ns after the LO, and it runs two decks at a 
 of its four LOs takes about 2.5 minutes. The planted fault on the model aims at the short
 model_fit bench (the fit alone, at 30 ns and 1.8 GHz, about a minute).
 The settling bench runs 480 ns and the turn-on bench 1.6 us, about 2 and 4 minutes of one
-core a run. CI aims at 20 minutes on 8 cores.
+core a run. A whole CI run on a clean clone takes about 22 minutes on 8 idle cores, over
+its 20 minute aim. Each simulation takes two to three times its single-run time when eight
+run at once, so the run is bound by the total work, and a quarter of that is the model
+bench's 230 ns records, which the model's agreement row needs (design notes).
 
 ## Sign-off
 
