@@ -113,6 +113,43 @@ Model agreement (``model.irr_error_db``, within 2 dB at 0.6, 1.0, 1.1 and 1.8 GH
    reproduces the mixer bench's CIM3 to 0.3 dB, which a real term fitted from DSB runs did
    only at 1.8 GHz (-44.4 against -43.3 dBc, and -41.7 against -48.6 dBc at 0.6 GHz).
 
+LO leakage trim plan
+--------------------
+
+The numbers below set the trim before any of it was built. The pair transconductance comes
+from an operating point of the mixer bench's circuit at tt with 1 mV of differential DC on
+the I baseband (6.94 uA more in one pair device than the other). The unit current comes
+from an operating point of single devices on the bias block's ``nmix`` line at tt.
+
+- Where. The pair's offset is a DC differential current in ``com_p`` and ``com_n``, which
+  the quad commutates to the LO. A DC current drawn from one common source is commutated in
+  exactly the same way, so the DAC sinks there and needs no vdd. A current injected at the
+  pair's sources would reach the drains only through the bridged degeneration (0.72 of it)
+  and move the pair's common mode.
+- Range. 5 sigma of 1.3 mV is 6.5 mV, which is 45 uA at 6.94 mS. The DAC's full scale is
+  63 units of about 1.03 uA, 65 uA or 9.4 mV at tt, so 30% is left for the corners.
+- Step. One unit is 0.149 mV at the baseband input. Half a step in both paths is
+  sqrt(2) x 0.074 mV against 300 mV of baseband, -69 dBc, against the -65 dBc limit.
+- Unit. W = 1 um, L = 4.5 um takes 1.03 uA from the 20 uA unit's gate (W = 4 um,
+  L = 0.5 um). It is a long device for matching (4.5 um2), and the bits are separate
+  instances with m = 2^k, so each bit has its own draw. The binary code is monotonic
+  unless the 32-unit bit falls a whole unit short of the other 31, which at about 3%
+  unit sigma is a 0.25 unit sigma.
+- Tracking. The unit current follows vdd/R_poly. The pair's Gm is 2/(R + 2/gm) with
+  R = 185 ohm and 2/gm = 71 ohm, so the step at the input moves with vdd and about a
+  quarter of the mobility's temperature drift, a few percent from -40 to 85 C. A sample at
+  -38 dBc trimmed at 27 C then holds near -64 dBc at the temperature ends, against -50 dBc.
+- Noise. At zero code every switch is open and the DAC adds no noise. At full code the
+  DAC's 65 uA has about 1.1 mS of gm against 2 x 23.9 mS of sinks seen through 0.72 of
+  the degeneration, 4% of their noise power.
+- Bits. Sign and magnitude rather than two's complement, so the register drives each
+  bit's switch to ``com_p`` or ``com_n`` and never both, and a code and its negative use
+  the same sinks.
+- Search cost. A 50 ns sideband record costs about 30 s of one core at tt. The search
+  takes one leakage run of three short records (whole LO periods, baseband at its common
+  mode) and one or two sideband records a band, and the temperature hold two sideband
+  records, about 150 s a sample, 40 minutes of one core over the 16 samples.
+
 Settling after the LO starts
 ----------------------------
 

@@ -152,6 +152,55 @@ of the resistance, so the kick is a third as large. The settling bench runs the 
 deck on to 480 ns and holds its 30 ns record to a late one (rows above), which keeps a
 -42 dBc image and a -40 dBc CIM3 to 0.5 dB.
 
+## LO leakage trim
+
+Untrimmed, LO leakage is set by the baseband offsets: the baseband pairs, their degeneration,
+quad threshold mismatch against the DC current, and capacitive feedthrough. The model's draws
+put the equivalent offset at 1.3 mV rms at the baseband input, so a radio that wants -60 dBc
+needs a trim. Each mixer carries one signed current DAC that adds a DC current to one of the
+quad common sources (`com_p` or `com_n`), where the baseband pair's offset current acts. The
+quad commutates it to the LO exactly as it does the offset, so a code in I and one in Q null
+any leakage phasor, because the two paths' leakage lies 90 degrees apart.
+
+| item | value |
+|---|---|
+| code | sign and 6-bit magnitude a path, -63 to +63, positive adds current to `com_p` |
+| DAC | binary-weighted NMOS sinks of 1, 2, 4, 8, 16 and 32 units, each steered by two NMOS switches to `com_p` or `com_n` |
+| unit | nfet_01v8 W = 1 um, L = 4.5 um on the mixer's filtered `nmix` gate, about 1.0 uA at tt |
+| range | about 65 uA, 9.4 mV at the baseband input at tt (the pair's Gm is 6.9 mS), at least 6.5 mV (5 sigma) at every corner |
+| step | about 0.15 mV at the baseband input, so half a step in both paths leaves about -69 dBc |
+| zero code | all twelve switches open, no DAC current and no DAC noise |
+
+The DAC runs from the mixer's own vdd/R line, so its step follows the pair's transconductance
+over the corners and temperature, and a code found once holds. At zero code the mixer is
+unchanged but for a few femtofarads on each common source.
+
+The codes sit in a serial trim register (`rtl/trim_register.sv`), the macro's only logic,
+clocked by the pins `sclk`, `sdi`, `csb` and `sdo`, with an asynchronous active-low `rst_n`
+that clears both codes. The register decodes each code into the switch lines of its DAC
+(`trim_ip[5:0]`, `trim_in[5:0]` for I, `trim_qp[5:0]`, `trim_qn[5:0]` for Q), which are
+ports of the analog top level `proquad` and of each mixer. The register is static during a
+sideband record, so the decks drive those 24 lines from the parameters `code_i` and `code_q`
+(zero by default) through 1 kohm, as the band and `en` pins are driven.
+
+A frame is 16 bits, most significant first, sampled on the rising edge of `sclk` while `csb`
+is low (SPI mode 0): a read bit (1 reads), a 7-bit address and 8 bits of data. A write
+takes effect on the 16th rising edge, so a frame cut short by `csb` changes nothing, and bits
+after the 16th are ignored. A read shifts the addressed register out on `sdo` from the 8th
+falling edge on. `sdo` is low while `csb` is high.
+
+| address | register | bits |
+|---|---|---|
+| 0x00 | TRIM_I | 6 sign (1 steers to `com_n`), 5:0 magnitude; reset 0 |
+| 0x01 | TRIM_Q | as TRIM_I |
+
+A radio trims once, by an iterative search on the measured leakage. The `trim` command bench
+does the same on the transistors for each mismatch sample at tt: one short record at code
+zero and one with each code stepped, which give the leakage phasor and its slope in each
+code, then Newton steps on both codes at once until a step no longer changes them, each
+judged on a full sideband record. It searches at 1.8 GHz, holds those codes at 0.6 GHz and
+at -40 and 85 C, and searches again at 0.6 GHz.
+
 ## Model
 
 The Python model (`proquad/model.py`) takes first-order quadrature error and a third-order
