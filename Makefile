@@ -3,7 +3,7 @@
 CONFIG := signoff/proquad.toml
 PYTHON := python3
 
-.PHONY: all test sideband lo-chain mixer model harmonic crossings noise lo-range bb-range sweep montecarlo plots layout layout-png signoff ci clean
+.PHONY: all test sideband lo-chain mixer model harmonic crossings noise lo-range bb-range logic flow sweep montecarlo plots layout layout-png signoff ci clean
 
 all: test sideband
 
@@ -36,6 +36,12 @@ lo-range: layout
 
 bb-range: layout
 	$(PYTHON) -m proquad.bb_range
+
+logic:
+	$(PYTHON) -m proquad.logic
+
+flow:
+	$(PYTHON) -m proquad.flow
 
 # the model over the band and over mismatch, recorded in doc/ and never run by CI
 sweep: layout

@@ -422,3 +422,81 @@ power-down, sink_gm and the mixer sink gate as the last nodes to settle at turn-
 1 mV some 900 ns after en at ss_cold), the shorter balun, follower and xrnb filters
 driving only common-mode gates, and the line copies shared by I and Q. Not checked: supply
 ripple, turn-on at 0.6 GHz and at crossings, and power-down at 1.98 V, 85 C.
+
+Review of the LO leakage trim plan
+----------------------------------
+
+The trim plan (README, section "LO leakage trim", and the design notes' trim plan) was
+read by one fresh reviewer with the specification and the architecture, before any trim
+circuit was drawn. The reviewer worked by arithmetic on the kit's model parameters and
+on operating points of the mixer at tt, with no simulation of its own, and stopped at
+five faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The search does not fit in CI. A sample needs two leakage runs and five to seven
+       full sideband records, 215 to 340 s of one core, and 57 to 91 minutes over the 16
+       samples. That adds 14 to 34 minutes to a CI of about 23 minutes, against 25.
+     - high
+     - No full sideband record in the search. Every run is a short transient with a
+       10 ns settling time, an 8 ps step, leakage windows of whole LO periods with the
+       baseband at its common mode, and the wanted sideband from one 10 ns window of a
+       100 MHz baseband, so a sample costs about a tenth. The CI time is given in the
+       README with the comparison of every change made to win it back.
+     - CI time on a clean clone; ``trim.simulator_runs``.
+   * - T2
+     - The stop rule "until a step no longer changes the codes" can cycle. With an
+       offset of 0.53 of a step and bit 0 4% strong, Newton sends the I code from 0 to -1
+       and back for ever. By the kit's mismatch 2 to 4% of searches cycle, so one of the
+       32 searches of a run is more likely than not to break the run limit.
+     - medium
+     - The search stops when a step leads to codes already judged, keeps the best record,
+       and stops at 8 runs in any case.
+     - pytest of the search with bit 0 4% strong and weak at offsets of 0.47 and 0.53
+       of a step; ``trim.search_runs`` at most 8.
+   * - T3
+     - At zero code the mixer is not unchanged. The DAC's 63 units (W = 1 um, L = 4.5 um)
+       add 2.4 pF of gate to the 3.4 pF of the sink gate filter, so its time constant
+       goes from 71 to 121 ns. Turn-on at ss_cold would use most of its 140 ns margin, and
+       unequal I and Q codes would settle the two sink gates apart.
+     - medium
+     - The DAC gates have their own filter from ``nmix`` (a res_high_po and a MIM), so the
+       sink filter and the sideband's settling do not depend on the code. The unit is
+       W = 0.5 um, L = 2.25 um (0.99 uA at tt, 4.5% sigma), a quarter of the gate area.
+     - turnon at ss_cold and ff_hot; ``trim_dac`` bench; the sideband rows at zero code
+       against their values before the DAC.
+   * - T4
+     - The temperature hold leaves out the sinks. They carry 64% of the offset variance,
+       and their offset current goes with their gm, which rises 1.24 times from 27 to
+       -40 C while the DAC current rises 1.02 times. A trimmed -38 dBc sample then holds
+       near -53 to -55 dBc at -40 C, not -64 dBc, against the -50 dBc limit.
+     - low to medium
+     - The budget in the design notes is corrected. The hold is a row at -40 and 85 C on
+       the transistor samples.
+     - ``trim.hold_dbc``.
+   * - T5
+     - The noise claim leaves out the sink gate noise. The 21 kohm sink filter puts
+       about 18.6 nV/sqrt(Hz) on the gate, which cancels in the sinks but not in a DAC
+       that sinks on one side: 13 to 20 pA/sqrt(Hz) at full code against 16.6 of the
+       sinks' own, within about 1 MHz of the carrier.
+     - low
+     - The DAC's own gate filter has its corner near 1 MHz. The noise estimate is run at
+       zero code and at full code in both paths.
+     - ``make noise`` at both codes, 20 MHz from the LO.
+
+Checked and found sound in that review: the range (8.1 to 9.8 mV, 6 to 8 sigma) and the
+step (0.129 to 0.156 mV, -68.7 to -70.4 dBc for half a step in both paths) at the five
+corners, the DAC unit and the sinks moving together over process, monotonicity of the
+binary code (the carry into the 32-unit bit is about a 4 sigma event at 3% unit sigma),
+two real codes reaching any leakage phasor, the kit's matching giving the model's 1.3 mV,
+the codes holding across the LO band, the quad and pair margins at full code (4 to 5 mV
+less), and the serial frame against SPI mode 0. Not checked: the register, switch sizes,
+the OpenROAD slack, the co-simulation bench, and anything that needs a simulation.

@@ -79,16 +79,21 @@ def compose(deck, header, netlist, overrides, settle=None):
 
 def simulate(folder, deck, record, header, netlist, overrides, settle=None):
     """Runs one deck in its own folder and returns the path of its record."""
+    return execute(folder, compose(deck, header, netlist, overrides, settle), record, deck)
+
+
+def execute(folder, text, record, label):
+    """Runs a composed deck in its own folder and returns the path of its record."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(compose(deck, header, netlist, overrides, settle))
+    (folder / "run.sp").write_text(text)
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+    output = (folder / "run.log").read_text(errors="replace")
+    errors = [line for line in output.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
     if done.returncode != 0 or errors or not (folder / record).is_file():
         reason = errors[0] if errors else f"exit code {done.returncode}, record {record} missing or not written"
-        raise SimulationError(f"{deck} in {folder}: {reason}")
+        raise SimulationError(f"{label} in {folder}: {reason}")
     return folder / record
 
 

@@ -1,0 +1,164 @@
+"""Trim bench: the LO leakage trim searched on the whole modulator for one corner and mismatch
+sample, as a radio's calibration would, and the codes then held over LO and temperature."""
+
+import argparse
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path as FilePath
+
+from proquad import trim
+from proquad.model_bench import SimulationError, compose, execute
+from proquad.record import RecordError, read_columns, report, window_phasors
+
+SETTLE = 30e-9
+GAP = 3e-9
+WINDOW = 5e-9
+FBB = 20e6
+SEARCH_LO = 1.8e9
+HOLD_LO = 0.6e9
+HOLD_TEMPERATURES = {"cold": -40.0, "hot": 85.0}
+SCHEDULE_STEPS = 4
+COLUMNS = ("v(out_p)", "v(out_n)")
+
+
+def window_starts(count):
+    """Start of each record window of a leakage run. The codes change GAP before a window."""
+    return [SETTLE + index * (WINDOW + GAP) for index in range(count)]
+
+
+def schedule_parameters(schedule):
+    """Deck parameters for a code schedule of up to SCHEDULE_STEPS code pairs."""
+    if not 1 <= len(schedule) <= SCHEDULE_STEPS:
+        raise SimulationError(f"a leakage run takes 1 to {SCHEDULE_STEPS} code pairs, not {len(schedule)}")
+    parameters = {}
+    starts = window_starts(len(schedule))
+    for index in range(SCHEDULE_STEPS):
+        code_i, code_q = schedule[min(index, len(schedule) - 1)]
+        for name, code in (("code_i", code_i), ("code_q", code_q)):
+            if abs(code) > trim.CODE_LIMIT or code != int(code):
+                raise SimulationError(f"{name} {code} is outside the DAC's codes")
+            parameters[name if index == 0 else f"{name}{index}"] = str(int(code))
+        if index:
+            switch = starts[index] - GAP if index < len(schedule) else 1.0
+            parameters[f"code_t{index}"] = f"{switch:.6g}"
+    return parameters
+
+
+def with_stop(text, stop):
+    """The deck with its transient run to stop seconds."""
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if re.match(r"\s*tran\s", line)]
+    if len(found) != 1:
+        raise SimulationError(f"the deck holds {len(found)} tran lines, expected one")
+    step, _, start, largest = lines[found[0]].split()[1:5]
+    lines[found[0]] = f"tran {step} {stop:.6g} {start} {largest}"
+    return "\n".join(lines) + "\n"
+
+
+def with_temperature(text, temperature):
+    """The deck at another temperature. The last .temp line of a deck is the one that counts."""
+    if temperature is None:
+        return text
+    head, marker, tail = text.rpartition("\n.end")
+    if not marker:
+        raise SimulationError("the deck has no .end line")
+    return f"{head}\n.temp {temperature:g}{marker}{tail}"
+
+
+def differential(record):
+    time, columns = read_columns(record, COLUMNS)
+    return time, columns[COLUMNS[0]] - columns[COLUMNS[1]]
+
+
+class Modulator:
+    """The whole modulator at one corner and sample, run through the corner's header."""
+
+    def __init__(self, work, header, netlist):
+        self.work = work
+        self.header = header
+        self.netlist = netlist
+        self.runs = 0
+
+    def folder(self, kind, flo, temperature):
+        self.runs += 1
+        where = f"{kind}_{flo / 1e9:g}ghz" + ("" if temperature is None else f"_{temperature:g}c")
+        return self.work / f"{self.runs:02d}_{where}"
+
+    def leakage_run(self, flo, schedule):
+        """Leakage phasor at each code pair of the schedule, baseband at its common mode."""
+        overrides = dict(schedule_parameters(schedule), flo=repr(flo))
+        starts = window_starts(len(schedule))
+        text = with_stop(compose("trim.sp", self.header, self.netlist, overrides), starts[-1] + WINDOW)
+        record = execute(self.folder("leakage", flo, None), text, "trim.txt", "trim.sp")
+        time, signal = differential(record)
+        return [trim.leakage_phasor(time, signal, flo, start, WINDOW) for start in starts]
+
+    def sideband_run(self, flo, codes, temperature=None):
+        """Leakage phasor and wanted-sideband amplitude of the sideband deck's record."""
+        overrides = {"flo": repr(flo), "fbb": f"{FBB:g}", "code_i": str(codes[0]), "code_q": str(codes[1])}
+        text = with_temperature(compose("sideband.sp", self.header, self.netlist, overrides), temperature)
+        record = execute(self.folder("sideband", flo, temperature), text, "sideband.txt", "sideband.sp")
+        time, signal = differential(record)
+        start = time[-1] - 1 / FBB
+        tones = window_phasors(time, signal, {"lo": flo, "usb": flo + FBB}, start, 1 / FBB)
+        return tones["lo"], abs(tones["usb"])
+
+
+def run(work, header, netlist):
+    """Searches at the top of the band, holds those codes at the bottom and at both temperature
+    ends, and searches again at the bottom; returns the printed figures."""
+    modulator = Modulator(work, header, netlist)
+    top = trim.search(lambda schedule: modulator.leakage_run(SEARCH_LO, schedule),
+                      lambda codes: modulator.sideband_run(SEARCH_LO, codes))
+    held = top.codes
+
+    # The temperature runs go beside the search at the bottom of the band, one thread each.
+    untrimmed = []
+
+    def bottom_leakage(schedule):
+        phasors = modulator.leakage_run(HOLD_LO, [(0, 0)] + schedule)
+        untrimmed.append(phasors[0])
+        return phasors[1:]
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        temperature_runs = {name: pool.submit(modulator.sideband_run, SEARCH_LO, held, temperature)
+                            for name, temperature in HOLD_TEMPERATURES.items()}
+        bottom = trim.search(bottom_leakage, lambda codes: modulator.sideband_run(HOLD_LO, codes), start=held)
+        held_temperatures = {name: future.result() for name, future in temperature_runs.items()}
+
+    figures = {
+        "before_18_dbc": top.before_dbc(),
+        "after_18_dbc": top.after_dbc(),
+        "code_i_18": top.codes[0],
+        "code_q_18": top.codes[1],
+        "runs_18": top.runs,
+        "before_06_dbc": trim.dbc(untrimmed[0], bottom.usb),
+        "after_06_dbc": bottom.after_dbc(),
+        "code_i_06": bottom.codes[0],
+        "code_q_06": bottom.codes[1],
+        "runs_06": bottom.runs,
+        "hold_06_dbc": bottom.before_dbc(),
+    }
+    for name, (leakage, usb) in held_temperatures.items():
+        figures[f"hold_{name}_dbc"] = trim.dbc(leakage, usb)
+    figures["trimmed_dbc"] = max(figures["after_18_dbc"], figures["after_06_dbc"])
+    figures["hold_dbc"] = max(figures["hold_06_dbc"], figures["hold_cold_dbc"], figures["hold_hot_dbc"])
+    figures["search_runs"] = max(top.runs, bottom.runs)
+    figures["simulator_runs"] = modulator.runs
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args(argv)
+    try:
+        environment = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist")}
+    except KeyError as error:
+        parser.error(f"{error.args[0]} is not set: the trim bench runs under signoff")
+    return report("trim", lambda: run(FilePath(environment["dir"]), environment["header"], environment["netlist"]))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
