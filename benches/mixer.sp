@@ -46,10 +46,15 @@ rbin bin_gen bb_in 50
 rbqp bqp_gen bb_qp 50
 rbqn bqn_gen bb_qn 50
 
+* trim DAC switch lines at zero code
+.include trim_drive.inc
+
 xbufi vdd 0 li_p li_n bi_p bi_n ngm nswing pwrdn lo_buffer
 xbufq vdd 0 lq_p lq_n bq_p bq_n ngm nswing pwrdn lo_buffer
-xmixi 0 bi_p bi_n bb_ip bb_in if_p if_n nmix qbias mixer
-xmixq 0 bq_p bq_n bb_qp bb_qn if_p if_n nmix qbias mixer
+xmixi 0 bi_p bi_n bb_ip bb_in if_p if_n nmix qbias
++ trim_ip0 trim_ip1 trim_ip2 trim_ip3 trim_ip4 trim_ip5 trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 mixer
+xmixq 0 bq_p bq_n bb_qp bb_qn if_p if_n nmix qbias
++ trim_qp0 trim_qp1 trim_qp2 trim_qp3 trim_qp4 trim_qp5 trim_qn0 trim_qn1 trim_qn2 trim_qn3 trim_qn4 trim_qn5 mixer
 xout vdd 0 if_p if_n out_p out_n nbias pwrdn out_buffer
 
 * PA driver input

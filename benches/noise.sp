@@ -42,7 +42,12 @@ rband band_gen band 1k
 ven en_gen 0 {vdd}
 ren en_gen en 1k
 
-xdut vdd 0 lo_in bb_ip bb_in bb_qp bb_qn band en out_p out_n ibias proquad
+* trim DAC switch lines, zero code unless the run sets one
+.include trim_drive.inc
+
+xdut vdd 0 lo_in bb_ip bb_in bb_qp bb_qn band en out_p out_n ibias
++ trim_ip0 trim_ip1 trim_ip2 trim_ip3 trim_ip4 trim_ip5 trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5
++ trim_qp0 trim_qp1 trim_qp2 trim_qp3 trim_qp4 trim_qp5 trim_qn0 trim_qn1 trim_qn2 trim_qn3 trim_qn4 trim_qn5 proquad
 
 * PA driver input
 rload out_p out_n 100

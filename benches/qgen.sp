@@ -6,6 +6,7 @@ proquad quadrature generator testbench
 .include ../circuits/lo_balun.spice
 .include ../circuits/lo_buffer.spice
 .include ../circuits/mixer.spice
+.include ../circuits/trim_dac.spice
 .include ../circuits/out_buffer.spice
 .include ../circuits/proquad.spice
 .include lo_harmonic.inc

@@ -2,6 +2,7 @@
 sample, as a radio's calibration would, and the codes then held over LO and temperature."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -10,12 +11,13 @@ from pathlib import Path as FilePath
 
 from proquad import trim
 from proquad.model_bench import SimulationError, compose, execute
-from proquad.record import RecordError, read_columns, report, window_phasors
+from proquad.record import read_columns, report, window_phasors
 
-SETTLE = 30e-9
-GAP = 3e-9
-WINDOW = 5e-9
-FBB = 20e6
+SETTLE = 10e-9
+GAP = 2e-9
+WINDOW_LEAST = 2.5e-9
+USB_FBB = 100e6
+USB_SETTLE = 2.5e-9
 SEARCH_LO = 1.8e9
 HOLD_LO = 0.6e9
 HOLD_TEMPERATURES = {"cold": -40.0, "hot": 85.0}
@@ -23,17 +25,28 @@ SCHEDULE_STEPS = 4
 COLUMNS = ("v(out_p)", "v(out_n)")
 
 
-def window_starts(count):
-    """Start of each record window of a leakage run. The codes change GAP before a window."""
-    return [SETTLE + index * (WINDOW + GAP) for index in range(count)]
+def window_length(flo):
+    """Whole LO periods, at least WINDOW_LEAST long."""
+    return math.ceil(WINDOW_LEAST * flo - 1e-9) / flo
 
 
-def schedule_parameters(schedule):
+def window_starts(count, flo):
+    """Start of each leakage window of a run. The codes change GAP before a window."""
+    return [SETTLE + index * (window_length(flo) + GAP) for index in range(count)]
+
+
+def baseband_start(count, flo):
+    """Start of the baseband after the last leakage window. I starts a quarter period earlier,
+    at the window's end."""
+    return window_starts(count, flo)[-1] + window_length(flo) + 0.25 / USB_FBB
+
+
+def schedule_parameters(schedule, flo):
     """Deck parameters for a code schedule of up to SCHEDULE_STEPS code pairs."""
     if not 1 <= len(schedule) <= SCHEDULE_STEPS:
         raise SimulationError(f"a leakage run takes 1 to {SCHEDULE_STEPS} code pairs, not {len(schedule)}")
     parameters = {}
-    starts = window_starts(len(schedule))
+    starts = window_starts(len(schedule), flo)
     for index in range(SCHEDULE_STEPS):
         code_i, code_q = schedule[min(index, len(schedule) - 1)]
         for name, code in (("code_i", code_i), ("code_q", code_q)):
@@ -41,7 +54,8 @@ def schedule_parameters(schedule):
                 raise SimulationError(f"{name} {code} is outside the DAC's codes")
             parameters[name if index == 0 else f"{name}{index}"] = str(int(code))
         if index:
-            switch = starts[index] - GAP if index < len(schedule) else 1.0
+            # steps past the schedule's end keep its last codes, at switch times after the run
+            switch = starts[index] - GAP if index < len(schedule) else float(index)
             parameters[f"code_t{index}"] = f"{switch:.6g}"
     return parameters
 
@@ -81,29 +95,36 @@ class Modulator:
         self.netlist = netlist
         self.runs = 0
 
-    def folder(self, kind, flo, temperature):
+    def folder(self, flo, temperature):
         self.runs += 1
-        where = f"{kind}_{flo / 1e9:g}ghz" + ("" if temperature is None else f"_{temperature:g}c")
-        return self.work / f"{self.runs:02d}_{where}"
+        where = f"{flo / 1e9:g}ghz" + ("" if temperature is None else f"_{temperature:g}c")
+        return self.work / f"run{self.runs:02d}_{where}"
+
+    def run(self, flo, schedule, usb=False, temperature=None):
+        """Leakage phasor at each code pair of the schedule, baseband at its common mode, and with
+        usb the wanted sideband's amplitude from a window of the baseband started after them."""
+        overrides = dict(schedule_parameters(schedule, flo), flo=repr(flo), fbb=f"{USB_FBB:g}")
+        starts = window_starts(len(schedule), flo)
+        stop = starts[-1] + window_length(flo)
+        if usb:
+            overrides["bb_start"] = f"{baseband_start(len(schedule), flo):.6g}"
+            stop = baseband_start(len(schedule), flo) + USB_SETTLE + 1 / USB_FBB
+        text = with_temperature(with_stop(compose("trim.sp", self.header, self.netlist, overrides), stop),
+                                temperature)
+        record = execute(self.folder(flo, temperature), text, "trim.txt", "trim.sp")
+        time, signal = differential(record)
+        phasors = [trim.leakage_phasor(time, signal, flo, start, window_length(flo)) for start in starts]
+        if not usb:
+            return phasors, None
+        tones = window_phasors(time, signal, {"usb": flo + USB_FBB}, stop - 1 / USB_FBB, 1 / USB_FBB)
+        return phasors, abs(tones["usb"])
 
     def leakage_run(self, flo, schedule):
-        """Leakage phasor at each code pair of the schedule, baseband at its common mode."""
-        overrides = dict(schedule_parameters(schedule), flo=repr(flo))
-        starts = window_starts(len(schedule))
-        text = with_stop(compose("trim.sp", self.header, self.netlist, overrides), starts[-1] + WINDOW)
-        record = execute(self.folder("leakage", flo, None), text, "trim.txt", "trim.sp")
-        time, signal = differential(record)
-        return [trim.leakage_phasor(time, signal, flo, start, WINDOW) for start in starts]
+        return self.run(flo, schedule)[0]
 
-    def sideband_run(self, flo, codes, temperature=None):
-        """Leakage phasor and wanted-sideband amplitude of the sideband deck's record."""
-        overrides = {"flo": repr(flo), "fbb": f"{FBB:g}", "code_i": str(codes[0]), "code_q": str(codes[1])}
-        text = with_temperature(compose("sideband.sp", self.header, self.netlist, overrides), temperature)
-        record = execute(self.folder("sideband", flo, temperature), text, "sideband.txt", "sideband.sp")
-        time, signal = differential(record)
-        start = time[-1] - 1 / FBB
-        tones = window_phasors(time, signal, {"lo": flo, "usb": flo + FBB}, start, 1 / FBB)
-        return tones["lo"], abs(tones["usb"])
+    def judge_run(self, flo, codes, temperature=None):
+        phasors, usb = self.run(flo, [codes], usb=True, temperature=temperature)
+        return phasors[0], usb
 
 
 def run(work, header, netlist):
@@ -111,7 +132,7 @@ def run(work, header, netlist):
     ends, and searches again at the bottom; returns the printed figures."""
     modulator = Modulator(work, header, netlist)
     top = trim.search(lambda schedule: modulator.leakage_run(SEARCH_LO, schedule),
-                      lambda codes: modulator.sideband_run(SEARCH_LO, codes))
+                      lambda codes: modulator.judge_run(SEARCH_LO, codes))
     held = top.codes
 
     # The temperature runs go beside the search at the bottom of the band, one thread each.
@@ -123,9 +144,9 @@ def run(work, header, netlist):
         return phasors[1:]
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        temperature_runs = {name: pool.submit(modulator.sideband_run, SEARCH_LO, held, temperature)
+        temperature_runs = {name: pool.submit(modulator.judge_run, SEARCH_LO, held, temperature)
                             for name, temperature in HOLD_TEMPERATURES.items()}
-        bottom = trim.search(bottom_leakage, lambda codes: modulator.sideband_run(HOLD_LO, codes), start=held)
+        bottom = trim.search(bottom_leakage, lambda codes: modulator.judge_run(HOLD_LO, codes), start=held)
         held_temperatures = {name: future.result() for name, future in temperature_runs.items()}
 
     figures = {

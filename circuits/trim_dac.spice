@@ -1,0 +1,40 @@
+* proquad LO leakage trim DAC, one signed current a path
+.subckt trim_dac vss nmix out_p out_n p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5
+
+* gate filter
+* The DAC sinks on one side only, so noise on its gate is differential at the mixer. Its own
+* filter keeps that noise down and leaves the sinks' filter the same at every code.
+xrg nmix gate vss sky130_fd_pr__res_high_po w=0.35 l=80       ; about 84 kohm
+xcg gate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22             ; 1 pF, with 0.6 pF of unit gates a corner near 1.2 MHz
+
+* binary sinks, units of W 0.5 L 2.25 on the nmix gate
+* A unit takes about 1 uA, 0.14 mV at the baseband input through the pair's 6.9 mS. Each bit
+* is its own instance, so its mismatch draw is its own, scaled by mult to its area.
+xs0 s0 gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.25 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; 1 unit, 4.5% sigma
+xs1 s1 gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.25 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; 2 units
+xs2 s2 gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.25 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; 4 units
+xs3 s3 gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.25 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; 8 units
+xs4 s4 gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.25 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; 16 units
+xs5 s5 gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.25 m=32 mult=32 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; 32 units, carry 0.36 unit sigma
+
+* steering switches
+* The register never raises both switches of a bit. At zero code all are open, the sinks carry
+* nothing and the common sources see only the switches' drains.
+xp0 out_p p0 s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, under 2 uA
+xn0 out_n n0 s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; matched
+xp1 out_p p1 s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum
+xn1 out_n n1 s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; matched
+xp2 out_p p2 s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum
+xn2 out_n n2 s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; matched
+xp3 out_p p3 s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 12 uA at ff_cold, 60 mV
+xn3 out_n n3 s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; matched
+xp4 out_p p4 s4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice bit 3
+xn4 out_n n4 s4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; matched
+xp5 out_p p5 s5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  ; 25 uA at ss_cold with com at 0.55 V leaves the sink 0.4 V
+xn5 out_n n5 s5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  ; matched
+
+* estimated wire loads
+cwop out_p vss 5f       ; estimated wire load, switch drains to the common source
+cwon out_n vss 5f       ; estimated wire load, switch drains to the common source
+cwg gate vss 10f        ; estimated wire load, gate line along the sinks
+.ends trim_dac
