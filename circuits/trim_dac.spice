@@ -19,22 +19,23 @@ xs5 s5 gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.25 m=32 mult=32 ad=0.145 a
 
 * steering switches
 * The register never raises both switches of a bit. At zero code all are open, the sinks carry
-* nothing and the common sources see only the switches' drains.
-xp0 out_p p0 s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum, under 2 uA
-xn0 out_n n0 s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; matched
-xp1 out_p p1 s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum
-xn1 out_n n1 s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; matched
-xp2 out_p p2 s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimum
-xn2 out_n n2 s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; matched
-xp3 out_p p3 s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 12 uA at ff_cold, 60 mV
-xn3 out_n n3 s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; matched
-xp4 out_p p4 s4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice bit 3
-xn4 out_n n4 s4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; matched
-xp5 out_p p5 s5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  ; 25 uA at ss_cold with com at 0.55 V leaves the sink 0.4 V
-xn5 out_n n5 s5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  ; matched
+* nothing and the common sources see only the switches' drains, which share diffusion in pairs
+* (half the drain area and perimeter each), because every femtofarad there moves CIM3.
+xp0 out_p p0 s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42  ; minimum, 1 uA
+xn0 out_n n0 s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42  ; matched
+xp1 out_p p1 s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42  ; minimum
+xn1 out_n n1 s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42  ; matched
+xp2 out_p p2 s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42  ; minimum
+xn2 out_n n2 s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42  ; matched
+xp3 out_p p3 s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42  ; minimum
+xn3 out_n n3 s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42  ; matched
+xp4 out_p p4 s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42  ; minimum
+xn4 out_n n4 s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42  ; matched
+xp5 out_p p5 s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42  ; minimum, 47 uA at ff_cold drops 0.12 V
+xn5 out_n n5 s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42  ; matched
 
 * estimated wire loads
-cwop out_p vss 5f       ; estimated wire load, switch drains to the common source
-cwon out_n vss 5f       ; estimated wire load, switch drains to the common source
+cwop out_p vss 2f       ; estimated wire load, stub from the switch drains to the common-source strap
+cwon out_n vss 2f       ; estimated wire load, stub from the switch drains to the common-source strap
 cwg gate vss 10f        ; estimated wire load, gate line along the sinks
 .ends trim_dac

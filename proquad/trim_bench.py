@@ -14,8 +14,8 @@ from proquad.model_bench import SimulationError, compose, execute
 from proquad.record import read_columns, report, window_phasors
 
 SETTLE = 10e-9
-GAP = 2e-9
-WINDOW_LEAST = 2.5e-9
+GAP = 1.5e-9
+WINDOW_LEAST = 1.6e-9
 USB_FBB = 100e6
 USB_SETTLE = 2.5e-9
 SEARCH_LO = 1.8e9

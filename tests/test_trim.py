@@ -127,3 +127,30 @@ def test_search_keeps_the_best_of_its_records_in_either_order():
     second = trim.Search(start=(0, 0), usb=0.2, trials=[((3, 4), 6e-5 + 0j), ((1, 2), 2e-5 + 0j)])
     assert first.codes == second.codes == (1, 2)
     assert first.after_dbc() == pytest.approx(-80.0)
+
+
+@pytest.mark.parametrize("bit0", [1.04, 0.96])
+@pytest.mark.parametrize("fraction", [0.47, 0.53])
+def test_search_stops_where_bit_0_makes_two_codes_alternate(bit0, fraction):
+    # the offset sits near half a step, so Newton would swap between two neighbouring codes
+    slope = 1e-5 * np.exp(0.9j)
+
+    class Bit0(Plant):
+        def leakage(self, codes):
+            code_i, code_q = codes
+            weight = code_i - (1 - bit0) * math.copysign(abs(code_i) % 2, code_i)
+            return self.offset + self.slope_i * weight + self.slope_q * code_q
+
+    plant = Bit0(-fraction * slope, slope, 1j * slope)
+    result = trim.search(plant.leakage_run, plant.sideband_run)
+    assert plant.sideband_runs <= 3
+    assert result.codes in ((0, 0), (1, 0))
+    assert result.after_dbc() == pytest.approx(trim.dbc(min(abs(plant.leakage((0, 0))), abs(plant.leakage((1, 0)))), 0.2))
+
+
+def test_search_run_limit_below_the_records_it_needs_is_kept():
+    slope = 1e-5 * np.exp(0.9j)
+    plant = Plant(-(20.4 * slope + 7.2j * slope), slope * 1.3, 1j * slope * 0.8)
+    result = trim.search(plant.leakage_run, plant.sideband_run, run_limit=2)
+    assert result.runs == 2
+    assert plant.sideband_runs == 1
