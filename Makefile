@@ -3,7 +3,7 @@
 CONFIG := signoff/proquad.toml
 PYTHON := python3
 
-.PHONY: all test sideband lo-chain mixer model harmonic crossings noise lo-range bb-range logic flow sweep montecarlo plots layout layout-png signoff ci clean
+.PHONY: all test sideband lo-chain mixer model trim-dac cosim trim noise-trim harmonic crossings noise lo-range bb-range logic flow sweep montecarlo plots layout layout-png signoff ci clean
 
 all: test sideband
 
@@ -21,6 +21,20 @@ mixer: layout
 
 model: layout
 	signoff sim $(CONFIG) model --corner tt
+
+trim-dac:
+	signoff sim $(CONFIG) trim_dac --corner tt
+
+cosim:
+	signoff sim $(CONFIG) cosim --corner tt
+
+# the trim search over the 16 mismatch samples at tt, as sign-off runs it
+trim: layout
+	signoff sim $(CONFIG) trim --corner tt --samples 16
+
+# the noise estimate with both trim codes at full scale, doc/noise_trim.rst
+noise-trim: layout
+	$(PYTHON) -m proquad.noise --table --code 63
 
 harmonic:
 	$(PYTHON) -m proquad.harmonic

@@ -22,7 +22,7 @@ proquad sideband testbench
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 80n 30n 4p
+tran 2p 80n 30n 8p
 * reference currents at the start of the record
 meas tran ref_gm_a find @m.xdut.xbias.xgm1.msky130_fd_pr__nfet_01v8[id] at=30.1n
 meas tran ref_swing_a find @m.xdut.xbias.xsws.msky130_fd_pr__pfet_01v8[id] at=30.1n

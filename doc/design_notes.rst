@@ -113,42 +113,75 @@ Model agreement (``model.irr_error_db``, within 2 dB at 0.6, 1.0, 1.1 and 1.8 GH
    reproduces the mixer bench's CIM3 to 0.3 dB, which a real term fitted from DSB runs did
    only at 1.8 GHz (-44.4 against -43.3 dBc, and -41.7 against -48.6 dBc at 0.6 GHz).
 
-LO leakage trim plan
---------------------
+LO leakage trim
+---------------
 
-The numbers below set the trim before any of it was built. The pair transconductance comes
-from an operating point of the mixer bench's circuit at tt with 1 mV of differential DC on
-the I baseband (6.94 uA more in one pair device than the other). The unit current comes
-from an operating point of single devices on the bias block's ``nmix`` line at tt.
+The plan set the trim before any of it was built. The pair transconductance comes from an
+operating point of the mixer bench's circuit at tt with 1 mV of differential DC on the I
+baseband (6.94 uA more in one pair device than the other), and unit currents from operating
+points of single devices on the bias block's ``nmix`` line at the five corners. The review
+of the plan (T1 to T5 in the review table) changed the unit, the gate filter, the search and
+two budgets, and the figures below are those of the built DAC.
 
 - Where. The pair's offset is a DC differential current in ``com_p`` and ``com_n``, which
   the quad commutates to the LO. A DC current drawn from one common source is commutated in
-  exactly the same way, so the DAC sinks there and needs no vdd. A current injected at the
-  pair's sources would reach the drains only through the bridged degeneration (0.72 of it)
-  and move the pair's common mode.
+  exactly the same way, so the DAC sinks there and needs no vdd.
 - Range. 5 sigma of 1.3 mV is 6.5 mV, which is 45 uA at 6.94 mS. The DAC's full scale is
-  63 units of about 1.03 uA, 65 uA or 9.4 mV at tt, so 30% is left for the corners.
-- Step. One unit is 0.149 mV at the baseband input. Half a step in both paths is
-  sqrt(2) x 0.074 mV against 300 mV of baseband, -69 dBc, against the -65 dBc limit.
-- Unit. W = 1 um, L = 4.5 um takes 1.03 uA from the 20 uA unit's gate (W = 4 um,
-  L = 0.5 um). It is a long device for matching (4.5 um2), and the bits are separate
-  instances with m = 2^k, so each bit has its own draw. The binary code is monotonic
-  unless the 32-unit bit falls a whole unit short of the other 31, which at about 3%
-  unit sigma is a 0.25 unit sigma.
-- Tracking. The unit current follows vdd/R_poly. The pair's Gm is 2/(R + 2/gm) with
-  R = 185 ohm and 2/gm = 71 ohm, so the step at the input moves with vdd and about a
-  quarter of the mobility's temperature drift, a few percent from -40 to 85 C. A sample at
-  -38 dBc trimmed at 27 C then holds near -64 dBc at the temperature ends, against -50 dBc.
-- Noise. At zero code every switch is open and the DAC adds no noise. At full code the
-  DAC's 65 uA has about 1.1 mS of gm against 2 x 23.9 mS of sinks seen through 0.72 of
-  the degeneration, 4% of their noise power.
+  63 units of 0.99 uA at tt. By operating points its range at the baseband input is 8.9 mV
+  at tt and 7.7 mV at worst (ss_cold), because the unit current and the pair's Gm both fall
+  with a high poly resistor.
+- Step. One unit is 0.14 mV at the baseband input at tt and 0.17 mV at ff_cold. Half a step
+  in both paths is sqrt(2) x 0.083 mV against 300 mV of baseband at ff_cold, -68 dBc, against
+  the -65 dBc limit.
+- Unit. W = 0.5 um, L = 2.25 um takes 0.99 uA from the 20 uA unit's gate (W = 4 um,
+  L = 0.5 um) at tt. The plan's W = 1 um, L = 4.5 um matched better (2% against 4.5% unit
+  sigma in an operating-point draw of 100 units) but put 2.4 pF of gate on the sinks' filter
+  (T3). The bits are separate instances with m = 2^k, so each bit has its own draw, and the
+  carry into the 32-unit bit has 0.36 unit of sigma.
+- Gate filter. The DAC's gate has its own 84 kohm and 1 pF MIM from ``nmix`` (134 ns with the
+  unit gates), so the sinks' filter and the turn-on do not change with the code (T3). A
+  one-sided sink turns gate noise into a differential current (T5). Below the 1.2 MHz corner
+  the resistor's 37 nV/sqrt(Hz) through the full-code DAC's gm is larger than the sinks' own
+  noise, so close-in noise rises at large codes. At 20 MHz the filter takes it down by 17.
+- Switches. Every switch is minimum (0.42 um / 0.15 um), and the six on each common source
+  share drains in pairs, because the common sources carry the LO at twice its frequency and
+  their capacitance moves CIM3 (below). The 32-unit bit drops 0.11 V at ss_cold (25 uA with
+  the common source at 0.55 V) and 0.12 V at ff_cold (47 uA), which leaves its sink in
+  saturation.
+- Tracking. The unit current follows vdd/R_poly, and the pair's Gm is 2/(R + 2/gm) with
+  R = 185 ohm and 2/gm = 71 ohm, so the DAC's step at the input is within 1.2% between
+  ss_hot and ss_cold. The sinks carry about 64% of the offset variance, and their offset
+  current goes with their gm, which rises 1.24 times from 27 to -40 C (T4). A sample at
+  -38 dBc trimmed at 27 C then holds near -53 to -55 dBc at -40 C, not the plan's -64 dBc.
 - Bits. Sign and magnitude rather than two's complement, so the register drives each
   bit's switch to ``com_p`` or ``com_n`` and never both, and a code and its negative use
   the same sinks.
-- Search cost. A 50 ns sideband record costs about 30 s of one core at tt. The search
-  takes one leakage run of three short records (whole LO periods, baseband at its common
-  mode) and one or two sideband records a band, and the temperature hold two sideband
-  records, about 150 s a sample, 40 minutes of one core over the 16 samples.
+
+Failures met while building it:
+
+- The first co-simulation read the I path stuck at three units and the Q path at zero. The
+  ADC bridge had the usual unknown band between ``in_low`` and ``in_high``, so every edge of
+  ``sclk`` reached the RTL as 0 to x and x to 1, two rising edges, and each frame was shifted
+  in at twice the rate. The bridge now has one threshold at vdd/2.
+- The register then missed the first frame. ``rst_n`` and ``csb`` started at their reset and
+  idle levels at time zero, so the asynchronous clears saw no edge and the frame counter
+  stayed unknown until the first ``csb`` rising edge. In silicon the clear is a level. The
+  co-simulation stimulus now starts both inactive and takes them to their levels at 10 and
+  20 ns, as the logic testbench's reset test does.
+- At zero code the DAC moved CIM3. With the plan's wider switches and a 5 fF stub the
+  sideband deck read CIM3 0.05 to 0.62 dB better at every corner and LO, most at ss_hot and
+  1.8 GHz, while image rejection, output and power moved 0.17 dB at most. Runs of that one
+  point with the DAC's parts taken out one at a time put it on the capacitance that the
+  switch drains and the stub add to the quad common sources, which carry the LO at twice its
+  frequency. Minimum switches with shared drains and a 2 fF stub leave 0.25 dB at ss_hot and
+  1.8 GHz (-48.04 to -48.29 dBc, sideband deck at 8 ps), still in the better direction. CIM3
+  there moves about 0.07 dB for each femtofarad on the common sources, which the drawn mixer
+  must keep in mind.
+- The search as planned cost 215 to 340 s of one core a sample (T1). It now runs short
+  transients with a 10 ns settling time and an 8 ps step, and reads the wanted sideband from
+  one 10 ns window of a 100 MHz baseband. That window reads 0.17 dB below the 20 MHz sideband
+  deck at tt and 1.8 GHz and 0.12 dB below at 0.6 GHz, so the leakage in dBc is that much
+  pessimistic.
 
 Settling after the LO starts
 ----------------------------
@@ -305,6 +338,15 @@ Benches
   With every record at 30 ns it would cost a quarter as much and bring CI near 18 minutes,
   but the model's agreement row would then miss by 8.5 to 26 dB, so the bench keeps 230 ns
   and CI stays over its 20 minute aim.
+- The trim search adds about 16 x 8 whole-modulator runs to sign-off, which would have
+  taken CI well over 25 minutes (T1). The sideband deck's largest step went from 4 to 8 ps.
+  Its 20 corner runs (5 corners, 4 LOs, the design before the trim DAC, ``signoff sim`` of
+  the sideband bench at both steps) moved the output and power by under 0.01 dB and CIM3 by
+  0.10 dB at most. Image rejection moved 0.1 dB or less wherever the image is above -56 dBc,
+  and up to 0.72 dB at images of -64 to -73 dBc (ff_cold, 1.8 GHz). No row's worst figure
+  moved by more than 0.10 dB (CIM3 at ff_cold, 1.8 GHz, -39.74 to -39.84 dBc), and one run
+  takes about two thirds of the time at 8 ps. The model bench's 230 ns records run at 8 ps too
+  (``--largest-step``), because they are a quarter of CI's work.
 - The sideband deck had a ``.tran`` card and ran the analysis again from its control block.
   The second run failed the power measure and doubled the CPU time. The analysis now runs
   from the control block only.

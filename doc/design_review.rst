@@ -449,9 +449,9 @@ five faults.
      - No full sideband record in the search. Every run is a short transient with a
        10 ns settling time, an 8 ps step, leakage windows of whole LO periods with the
        baseband at its common mode, and the wanted sideband from one 10 ns window of a
-       100 MHz baseband, so a sample costs about a tenth. The CI time is given in the
-       README with the comparison of every change made to win it back.
-     - CI time on a clean clone; ``trim.simulator_runs``.
+       100 MHz baseband. The sideband deck moved from a 4 ps to an 8 ps step, which moves
+       no row's worst figure by more than 0.1 dB (design notes), to win back CI time.
+     - CI time on a clean clone, in the README; ``trim.simulator_runs``.
    * - T2
      - The stop rule "until a step no longer changes the codes" can cycle. With an
        offset of 0.53 of a step and bit 0 4% strong, Newton sends the I code from 0 to -1
@@ -471,8 +471,9 @@ five faults.
      - The DAC gates have their own filter from ``nmix`` (a res_high_po and a MIM), so the
        sink filter and the sideband's settling do not depend on the code. The unit is
        W = 0.5 um, L = 2.25 um (0.99 uA at tt, 4.5% sigma), a quarter of the gate area.
-     - turnon at ss_cold and ff_hot; ``trim_dac`` bench; the sideband rows at zero code
-       against their values before the DAC.
+     - turnon at ss_cold and ff_hot, and once at ss_cold with the I code at 63 (design
+       notes); ``trim_dac`` rows; the sideband rows at zero code against their values
+       before the DAC (design notes).
    * - T4
      - The temperature hold leaves out the sinks. They carry 64% of the offset variance,
        and their offset current goes with their gm, which rises 1.24 times from 27 to
@@ -490,7 +491,7 @@ five faults.
      - low
      - The DAC's own gate filter has its corner near 1 MHz. The noise estimate is run at
        zero code and at full code in both paths.
-     - ``make noise`` at both codes, 20 MHz from the LO.
+     - ``make noise`` and ``make noise-trim`` (both codes at 63), 20 MHz from the LO.
 
 Checked and found sound in that review: the range (8.1 to 9.8 mV, 6 to 8 sigma) and the
 step (0.129 to 0.156 mV, -68.7 to -70.4 dBc for half a step in both paths) at the five

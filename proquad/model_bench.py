@@ -39,10 +39,12 @@ def seconds(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def settled(line, settle):
-    """The deck's transient line with its record moved to start at settle seconds, and the shift."""
-    step, stop, start, largest = line.split()[1:5]
+def settled(line, settle, largest=None):
+    """The deck's transient line with its record moved to start at settle seconds, and the shift.
+    largest, in seconds, replaces the deck's largest time step."""
+    step, stop, start, deck_largest = line.split()[1:5]
     shift = settle - seconds(start)
+    largest = deck_largest if largest is None else f"{largest:.6g}"
     return f"tran {step} {seconds(stop) + shift:.6g} {settle:.6g} {largest}", shift
 
 
@@ -52,16 +54,16 @@ def shifted(line, shift):
                   line)
 
 
-def compose(deck, header, netlist, overrides, settle=None):
+def compose(deck, header, netlist, overrides, settle=None, largest=None):
     """A bench deck with the corner's header and cells in place of the project's top level,
     its other includes made absolute, the given parameters set last and, with settle, its
-    record and measures taken later."""
+    record and measures taken later and its largest step set to largest where given."""
     lines = []
     shift = None
     for line in (BENCHES / deck).read_text().splitlines():
         match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
         if settle is not None and re.match(r"\s*tran\s", line):
-            line, shift = settled(line, settle)
+            line, shift = settled(line, settle, largest)
             lines.append(line)
         elif shift is not None and re.match(r"\s*meas\s", line):
             lines.append(shifted(line, shift))
@@ -77,9 +79,9 @@ def compose(deck, header, netlist, overrides, settle=None):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, deck, record, header, netlist, overrides, settle=None):
+def simulate(folder, deck, record, header, netlist, overrides, settle=None, largest=None):
     """Runs one deck in its own folder and returns the path of its record."""
-    return execute(folder, compose(deck, header, netlist, overrides, settle), record, deck)
+    return execute(folder, compose(deck, header, netlist, overrides, settle, largest), record, deck)
 
 
 def execute(folder, text, record, label):
@@ -126,7 +128,7 @@ def paths(upper_record, lower_record, flo, fbb):
             fit.single_from_tones(tones_q, gates["q"], BASEBAND_PEAK, phase - math.pi / 2))
 
 
-def run(work, header, netlist, flo, compare=True, settle=None, band=None):
+def run(work, header, netlist, flo, compare=True, settle=None, band=None, largest=None):
     """Block benches, fit and (with compare) the sideband deck; returns the printed figures."""
     fbb = baseband_frequency(flo)
     base = {"flo": repr(flo)}
@@ -134,7 +136,7 @@ def run(work, header, netlist, flo, compare=True, settle=None, band=None):
         base["band"] = band
 
     def bench(name, deck, record, overrides):
-        return simulate(work / name, deck, record, header, netlist, overrides, settle)
+        return simulate(work / name, deck, record, header, netlist, overrides, settle, largest)
 
     # Each deck runs in its own folder on one ngspice thread. The sideband deck runs beside the
     # LO chain, and the two mixer runs beside each other once the chain has set their drive,
@@ -184,6 +186,8 @@ def main(argv=None):
     parser.add_argument("--no-compare", action="store_true", help="fit only, without the sideband deck")
     parser.add_argument("--settle", type=float, default=None,
                         help="settling time before every record, seconds (default: each deck's own)")
+    parser.add_argument("--largest-step", type=float, default=None,
+                        help="largest time step of every deck with --settle, seconds (default: each deck's own)")
     args = parser.parse_args(argv)
     try:
         environment = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "flo")}
@@ -193,7 +197,8 @@ def main(argv=None):
 
     def figures():
         result = run(work, environment["header"], environment["netlist"], float(environment["flo"]),
-                     compare=not args.no_compare, settle=args.settle, band=os.environ.get("SIGNOFF_BAND"))
+                     compare=not args.no_compare, settle=args.settle, band=os.environ.get("SIGNOFF_BAND"),
+                     largest=args.largest_step)
         # the sweep and the mismatch draws read the figures from here
         (work / "model.json").write_text(json.dumps(result, indent=1) + "\n")
         return result

@@ -11,6 +11,8 @@ from proquad.record import RecordError, window_phasors
 CODE_LIMIT = 63
 PROBE = 16
 RUN_LIMIT = 8
+# a radio stops once the leakage is well under its aim of -60 dBc
+TARGET_DBC = -65.0
 
 
 def leakage_phasor(time, signal, flo, start, length):
@@ -96,32 +98,33 @@ class Search:
         return dbc(self.best[1], self.usb)
 
 
-def search(leakage_run, sideband_run, start=(0, 0), probe=PROBE, run_limit=RUN_LIMIT):
-    """Trim both codes. leakage_run(schedule) returns the leakage phasor at each code pair of the
-    schedule from one simulator run with the baseband at its common mode, and sideband_run(codes)
-    the leakage phasor and wanted-sideband amplitude of one full sideband record. The search
-    stops when a Newton step leads to codes already judged, or at run_limit runs."""
+def search(probe_run, judge_run, start=(0, 0), probe=PROBE, run_limit=RUN_LIMIT, target_dbc=TARGET_DBC):
+    """Trim both codes. probe_run(schedule) returns the leakage phasor at each code pair of the
+    schedule and the wanted sideband's amplitude, from one simulator run, and judge_run(codes)
+    the leakage phasor at one code pair from another. The search stops when the leakage is at
+    or under target_dbc, when a Newton step leads to codes already judged, or at run_limit runs."""
     result = Search(start=tuple(start))
     schedule = probes(result.start, probe)
-    phasors = leakage_run(schedule)
+    phasors, result.usb = probe_run(schedule)
     result.runs += 1
     result.base = phasors[0]
     slope_i, slope_q = slopes(schedule, phasors)
 
     codes = next_codes(result.start, result.base, slope_i, slope_q)
     while True:
-        leakage, usb = sideband_run(codes)
+        leakage = judge_run(codes)
         result.runs += 1
-        result.usb = usb
         if result.trials:
             last_codes, last_leakage = result.trials[-1]
             slope_i, slope_q = broyden(slope_i, slope_q,
                                        (codes[0] - last_codes[0], codes[1] - last_codes[1]),
                                        leakage - last_leakage)
         result.trials.append((codes, leakage))
+        if dbc(leakage, result.usb) <= target_dbc or result.runs >= run_limit:
+            return result
         following = next_codes(codes, leakage, slope_i, slope_q)
         # A step back to codes already judged means the DAC's own steps are coarser than the
         # leakage left, so the best of them stands.
-        if any(following == tried for tried, _ in result.trials) or result.runs >= run_limit:
+        if any(following == tried for tried, _ in result.trials):
             return result
         codes = following

@@ -6,6 +6,7 @@ import math
 import os
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path as FilePath
 
@@ -94,11 +95,14 @@ class Modulator:
         self.header = header
         self.netlist = netlist
         self.runs = 0
+        self.lock = threading.Lock()
 
     def folder(self, flo, temperature):
-        self.runs += 1
+        with self.lock:
+            self.runs += 1
+            number = self.runs
         where = f"{flo / 1e9:g}ghz" + ("" if temperature is None else f"_{temperature:g}c")
-        return self.work / f"run{self.runs:02d}_{where}"
+        return self.work / f"run{number:02d}_{where}"
 
     def run(self, flo, schedule, usb=False, temperature=None):
         """Leakage phasor at each code pair of the schedule, baseband at its common mode, and with
@@ -119,34 +123,33 @@ class Modulator:
         tones = window_phasors(time, signal, {"usb": flo + USB_FBB}, stop - 1 / USB_FBB, 1 / USB_FBB)
         return phasors, abs(tones["usb"])
 
-    def leakage_run(self, flo, schedule):
-        return self.run(flo, schedule)[0]
+    def probe_run(self, flo, schedule, temperature=None):
+        return self.run(flo, schedule, usb=True, temperature=temperature)
 
-    def judge_run(self, flo, codes, temperature=None):
-        phasors, usb = self.run(flo, [codes], usb=True, temperature=temperature)
-        return phasors[0], usb
+    def judge_run(self, flo, codes):
+        return self.run(flo, [codes])[0][0]
 
 
 def run(work, header, netlist):
     """Searches at the top of the band, holds those codes at the bottom and at both temperature
     ends, and searches again at the bottom; returns the printed figures."""
     modulator = Modulator(work, header, netlist)
-    top = trim.search(lambda schedule: modulator.leakage_run(SEARCH_LO, schedule),
+    top = trim.search(lambda schedule: modulator.probe_run(SEARCH_LO, schedule),
                       lambda codes: modulator.judge_run(SEARCH_LO, codes))
     held = top.codes
 
     # The temperature runs go beside the search at the bottom of the band, one thread each.
     untrimmed = []
 
-    def bottom_leakage(schedule):
-        phasors = modulator.leakage_run(HOLD_LO, [(0, 0)] + schedule)
+    def bottom_probe(schedule):
+        phasors, usb = modulator.probe_run(HOLD_LO, [(0, 0)] + schedule)
         untrimmed.append(phasors[0])
-        return phasors[1:]
+        return phasors[1:], usb
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        temperature_runs = {name: pool.submit(modulator.judge_run, SEARCH_LO, held, temperature)
+        temperature_runs = {name: pool.submit(modulator.probe_run, SEARCH_LO, [held], temperature)
                             for name, temperature in HOLD_TEMPERATURES.items()}
-        bottom = trim.search(bottom_leakage, lambda codes: modulator.judge_run(HOLD_LO, codes), start=held)
+        bottom = trim.search(bottom_probe, lambda codes: modulator.judge_run(HOLD_LO, codes), start=held)
         held_temperatures = {name: future.result() for name, future in temperature_runs.items()}
 
     figures = {
@@ -162,8 +165,8 @@ def run(work, header, netlist):
         "runs_06": bottom.runs,
         "hold_06_dbc": bottom.before_dbc(),
     }
-    for name, (leakage, usb) in held_temperatures.items():
-        figures[f"hold_{name}_dbc"] = trim.dbc(leakage, usb)
+    for name, (phasors, usb) in held_temperatures.items():
+        figures[f"hold_{name}_dbc"] = trim.dbc(phasors[0], usb)
     figures["trimmed_dbc"] = max(figures["after_18_dbc"], figures["after_06_dbc"])
     figures["hold_dbc"] = max(figures["hold_06_dbc"], figures["hold_cold_dbc"], figures["hold_hot_dbc"])
     figures["search_runs"] = max(top.runs, bottom.runs)

@@ -211,10 +211,17 @@ def test_compose_puts_the_corner_in_place_of_the_top_level():
 
 
 def test_settle_moves_the_record_and_its_measures():
-    deck = model_bench.compose("sideband.sp", "/run/header.spice", "/run/cells.spice", {}, settle=230e-9)
+    deck = model_bench.compose("mixer.sp", "/run/header.spice", "/run/cells.spice", {}, settle=230e-9)
     lines = deck.splitlines()
     assert "tran 2p 2.8e-07 2.3e-07 4p" in lines
-    assert any(line.endswith("from=2.3e-07 to=2.8e-07") for line in lines)
+
+
+def test_largest_step_replaces_the_decks_own():
+    deck = model_bench.compose("mixer.sp", "/run/header.spice", "/run/cells.spice", {}, settle=230e-9,
+                               largest=8e-12)
+    assert "tran 2p 2.8e-07 2.3e-07 8e-12" in deck.splitlines()
+    deck = model_bench.compose("sideband.sp", "/run/header.spice", "/run/cells.spice", {}, settle=230e-9)
+    assert any(line.endswith("from=2.3e-07 to=2.8e-07") for line in deck.splitlines())
 
 
 def test_a_garbled_time_fails():

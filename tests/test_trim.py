@@ -29,11 +29,11 @@ class Plant:
 
     def leakage_run(self, schedule):
         self.leakage_runs += 1
-        return [self.leakage(codes) for codes in schedule]
+        return [self.leakage(codes) for codes in schedule], self.usb
 
     def sideband_run(self, codes):
         self.sideband_runs += 1
-        return self.leakage(codes), self.usb
+        return self.leakage(codes)
 
 
 def test_leakage_phasor_of_a_known_tone():
@@ -101,7 +101,7 @@ def test_search_corrects_wrong_slopes_and_dac_steps():
     # the 16 codes of the probes read 15 percent long, so the first step lands short
     errors = {("i", 16): 2.4, ("q", 16): 2.4, ("i", 31): 0.6}
     plant = Plant(offset, slope_i, slope_q, errors=errors)
-    result = trim.search(plant.leakage_run, plant.sideband_run)
+    result = trim.search(plant.leakage_run, plant.sideband_run, target_dbc=-200)
     assert result.codes == (30, 12)
     assert result.runs <= trim.RUN_LIMIT
 
@@ -110,12 +110,12 @@ def test_search_stops_at_the_run_limit():
     calls = []
 
     def leakage_run(schedule):
-        return [1e-4 * (1 + codes[0]) + 1e-4j * (1 + codes[1]) for codes in schedule]
+        return [1e-4 * (1 + codes[0]) + 1e-4j * (1 + codes[1]) for codes in schedule], 0.2
 
     def sideband_run(codes):
         calls.append(codes)
         # a plant that keeps moving away from the model's answer
-        return 1e-4 * (7 + len(calls)) + 1e-4j * (-3 - len(calls)), 0.2
+        return 1e-4 * (7 + len(calls)) + 1e-4j * (-3 - len(calls))
 
     result = trim.search(leakage_run, sideband_run, run_limit=4)
     assert result.runs == 4
@@ -154,3 +154,15 @@ def test_search_run_limit_below_the_records_it_needs_is_kept():
     result = trim.search(plant.leakage_run, plant.sideband_run, run_limit=2)
     assert result.runs == 2
     assert plant.sideband_runs == 1
+
+
+def test_search_stops_at_its_target():
+    slope = 1e-4 * np.exp(0.3j)
+    plant = Plant(-(20.0 * slope + 10.0j * slope), slope, 1j * slope)
+    # the probes read 10 percent long, so the first step lands 2 codes short in I
+    plant.errors = {("i", 16): 1.6}
+    stopped = trim.search(plant.leakage_run, plant.sideband_run, target_dbc=-60)
+    assert stopped.runs == 2 and stopped.codes == (18, 10)
+    assert stopped.after_dbc() == pytest.approx(20 * math.log10(2 * 1e-4 / 0.2), abs=1e-6)
+    further = trim.search(plant.leakage_run, plant.sideband_run, target_dbc=-70)
+    assert further.codes == (20, 10) and further.runs == 3

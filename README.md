@@ -12,7 +12,8 @@ outputs. The first stage of each filter is driven in the RC-CR connection, so a 
 leaves it at exactly 90 degrees at every RC corner, and the limiting buffers behind the filter
 remove the amplitude error that is left. The balun drives both filters through MIM coupling
 capacitors at a 0.15 V common mode, so the switches stay well on at 1.62 V when slow and cold.
-The band-select bit and the power-down bit `en` are pins, and there is no logic.
+The band-select bit and the power-down bit `en` are pins. The only logic is a serial register
+that holds the codes of the LO leakage trim, one signed current DAC in each mixer.
 
 The bias tracks the passives, because the gains and swings that matter are a current times a
 res_high_po resistor. The LO buffers' gain stages run from a constant-gm reference built on
@@ -27,6 +28,9 @@ lo_in ─ lo_balun ─┬─ MIM ─ sw ─ low-band PPF  (0.60-1.05 GHz) ─ sw
                          band ─ bias ─┘                               bb_i ─┘    bb_q ─┘                    100 ohm diff
 ibias ─ bias ─ nbias (balun, followers), ngm (buffer gain stages), nswing (buffer last stage),
    en ─┘       nmix (mixer sinks), vcm, qbias, the switch gates, pwrdn (every divider header)
+
+sclk, sdi, csb, rst_n ─ trim_register ─ trim_ip/trim_in[5:0] ─ trim DAC in mixer I ─ com_p/com_n
+                sdo ─┘               └─ trim_qp/trim_qn[5:0] ─ trim DAC in mixer Q ─ com_p/com_n
 ```
 
 When `en` is low, the bias block turns every bias line off and the macro draws about a
@@ -154,26 +158,31 @@ deck on to 480 ns and holds its 30 ns record to a late one (rows above), which k
 
 ## LO leakage trim
 
-Untrimmed, LO leakage is set by the baseband offsets: the baseband pairs, their degeneration,
-quad threshold mismatch against the DC current, and capacitive feedthrough. The model's draws
-put the equivalent offset at 1.3 mV rms at the baseband input, so a radio that wants -60 dBc
-needs a trim. Each mixer carries one signed current DAC that adds a DC current to one of the
-quad common sources (`com_p` or `com_n`), where the baseband pair's offset current acts. The
-quad commutates it to the LO exactly as it does the offset, so a code in I and one in Q null
-any leakage phasor, because the two paths' leakage lies 90 degrees apart.
+Untrimmed, LO leakage is set by the baseband offsets: the baseband pairs, their sinks and
+degeneration, quad threshold mismatch against the DC current, and capacitive feedthrough. The
+model's draws put the equivalent offset at 1.3 mV rms at the baseband input, so a radio that
+wants -60 dBc needs a trim. Each mixer carries one signed current DAC (`circuits/trim_dac.spice`)
+that draws a DC current from one of the quad common sources (`com_p` or `com_n`), where the
+baseband pair's offset current acts. The quad commutates it to the LO exactly as it does the
+offset, so a code in I and one in Q null any leakage phasor, because the two paths' leakage
+lies 90 degrees apart.
 
 | item | value |
 |---|---|
-| code | sign and 6-bit magnitude a path, -63 to +63, positive adds current to `com_p` |
-| DAC | binary-weighted NMOS sinks of 1, 2, 4, 8, 16 and 32 units, each steered by two NMOS switches to `com_p` or `com_n` |
-| unit | nfet_01v8 W = 1 um, L = 4.5 um on the mixer's filtered `nmix` gate, about 1.0 uA at tt |
-| range | about 65 uA, 9.4 mV at the baseband input at tt (the pair's Gm is 6.9 mS), at least 6.5 mV (5 sigma) at every corner |
-| step | about 0.15 mV at the baseband input, so half a step in both paths leaves about -69 dBc |
+| code | sign and 6-bit magnitude a path, -63 to +63, positive draws from `com_p` |
+| DAC | binary-weighted NMOS sinks of 1, 2, 4, 8, 16 and 32 units, each steered by two minimum NMOS switches to `com_p` or `com_n` |
+| unit | nfet_01v8 W = 0.5 um, L = 2.25 um, 0.99 uA at tt, on the DAC's own gate filter (84 kohm and 1 pF from `nmix`) |
+| range | 8.9 mV at the baseband input at tt (the pair's Gm is 6.9 mS), 6.5 mV (5 sigma) or more at every corner |
+| step | 0.14 mV at the baseband input at tt, so half a step in both paths leaves -69 dBc |
 | zero code | all twelve switches open, no DAC current and no DAC noise |
 
-The DAC runs from the mixer's own vdd/R line, so its step follows the pair's transconductance
-over the corners and temperature, and a code found once holds. At zero code the mixer is
-unchanged but for a few femtofarads on each common source.
+The DAC's unit current follows the mixer's vdd/R line, so its step at the baseband input
+tracks the pair's transconductance over the corners, and a code found at 27 C holds over
+temperature to the extent that the sinks' own offset, which moves with their gm, allows.
+The gate filter is the DAC's own, so the sinks' filter and the turn-on do not depend on the
+code, and noise on the DAC gate, which a one-sided sink turns into a differential current,
+is filtered below 1.2 MHz. At zero code the mixer differs only by the open switches' drains
+and a 2 fF stub on each common source.
 
 The codes sit in a serial trim register (`rtl/trim_register.sv`), the macro's only logic,
 clocked by the pins `sclk`, `sdi`, `csb` and `sdo`, with an asynchronous active-low `rst_n`
@@ -181,25 +190,35 @@ that clears both codes. The register decodes each code into the switch lines of 
 (`trim_ip[5:0]`, `trim_in[5:0]` for I, `trim_qp[5:0]`, `trim_qn[5:0]` for Q), which are
 ports of the analog top level `proquad` and of each mixer. The register is static during a
 sideband record, so the decks drive those 24 lines from the parameters `code_i` and `code_q`
-(zero by default) through 1 kohm, as the band and `en` pins are driven.
+(zero by default) through 1 kohm, as the band and `en` pins are driven
+(`benches/trim_drive.inc`).
 
 A frame is 16 bits, most significant first, sampled on the rising edge of `sclk` while `csb`
 is low (SPI mode 0): a read bit (1 reads), a 7-bit address and 8 bits of data. A write
 takes effect on the 16th rising edge, so a frame cut short by `csb` changes nothing, and bits
 after the 16th are ignored. A read shifts the addressed register out on `sdo` from the 8th
-falling edge on. `sdo` is low while `csb` is high.
+falling edge on, so the controller samples its bits 7 to 0 on rising edges 9 to 16. `sdo` is
+low while `csb` is high and outside a read, and never floats. `sclk` is timed at 20 MHz.
 
 | address | register | bits |
 |---|---|---|
-| 0x00 | TRIM_I | 6 sign (1 steers to `com_n`), 5:0 magnitude; reset 0 |
+| 0x00 | TRIM_I | 6 sign (1 draws from `com_n`), 5:0 magnitude, reset 0 |
 | 0x01 | TRIM_Q | as TRIM_I |
+| others | none | writes are ignored, reads return 0 |
+
+For example, the frame 0x0045 writes -5 into TRIM_I, and the frame 0x8100 reads TRIM_Q.
 
 A radio trims once, by an iterative search on the measured leakage. The `trim` command bench
-does the same on the transistors for each mismatch sample at tt: one short record at code
-zero and one with each code stepped, which give the leakage phasor and its slope in each
-code, then Newton steps on both codes at once until a step no longer changes them, each
-judged on a full sideband record. It searches at 1.8 GHz, holds those codes at 0.6 GHz and
-at -40 and 85 C, and searches again at 0.6 GHz.
+(`proquad/trim_bench.py`, search in `proquad/trim.py`) does the same on the transistors for
+each mismatch sample at tt. Each simulator run is a short transient of the whole modulator:
+10 ns of settling, then leakage windows of whole LO periods with the baseband at its common
+mode, the codes stepping between windows. The first run of a search reads the leakage at the
+start codes and with each code 16 steps away, which gives the leakage phasor and its slope in
+each code. Newton steps on both codes at once follow, each judged in a run that also starts a
+100 MHz baseband for a 10 ns window of the wanted sideband, against which the leakage is
+given in dBc. The search keeps the best record and stops when a step leads to codes already
+judged, or at 8 runs. It searches at 1.8 GHz, holds those codes at 0.6 GHz and at -40 and
+85 C, and searches again at 0.6 GHz.
 
 ## Model
 
@@ -224,8 +243,11 @@ and 1.8 GHz (`doc/model_montecarlo.rst`). Neither runs in CI, and both tables we
 design before the settling and power-down change (commit 94c06a4) and have not been made
 again.
 
-The specification has no logic. The band bit and `en` are static pins into inverters of the
-bias block, so no RTL, reset test or OpenROAD flow applies.
+The band bit and `en` are static pins into inverters of the bias block. The trim register is
+the macro's only logic. Its self-checking testbench and reset test run in Icarus
+(`make logic`, `proquad/logic.py`), and the kit's stock OpenROAD flow takes it to a routed
+block on sky130hd with slow and fast corners and a 5% derate (`make flow`, `proquad/flow.py`,
+`flow/`).
 
 ## Pins
 
@@ -238,6 +260,9 @@ bias block, so no RTL, reset test or OpenROAD flow applies.
 | en | 1 runs the macro, 0 powers it down (CMOS level). An open pin is held low by a weak pull-down, and a high level sinks 1.2 to 2.8 uA (ss_cold to ff_cold, bias block operating point). |
 | out_p/out_n | into 100 ohm differential and 0.3 pF on each side. The DC level follows the followers' gate bias and Vgs: 0.660 V at tt, 0.487 V at ss_hot, 0.453 V at ss_cold, 0.857 V at ff_cold and 0.584 V at ff_hot (S2). A PA driver takes it through series capacitors, or with an input common-mode range of 0.45 to 0.86 V. |
 | ibias | 100 uA sunk into the pin, constant over supply and temperature (not tracking a resistor); pin at about 0.75 V. It sets the balun and follower currents and the tails of the two vdd/R loops. The constant-gm and vdd/R lines are made on chip. |
+| sclk, sdi, csb | serial trim interface, CMOS level, SPI mode 0, sclk up to 20 MHz. csb high ends a frame. |
+| sdo | read-back, CMOS output, low while csb is high. |
+| rst_n | asynchronous reset of the trim register, active low. Both codes go to zero, which opens every DAC switch. |
 
 The third-harmonic limit on lo_in follows from the filter. The RC-CR stage low-passes I and
 high-passes Q, so an LO harmonic reaches the two paths with different size and phase and becomes
@@ -258,10 +283,12 @@ is simulated, and its netlist is the LVS source.
 | `lo_balun` | vdd vss lo_in lo_p lo_n nbias pwrdn | 7.84 mA (392 units of nbias) |
 | `qgen` | vss lo_p lo_n sel_lo sel_hi li_p li_n lq_p lq_n vcm | none |
 | `lo_buffer` (I and Q) | vdd vss in_p in_n out_p out_n ngm nswing pwrdn | 7.08 mA each (229 units of ngm, 125 of nswing), and 36 uA in the gate bias divider |
-| `mixer` (I and Q) | vss lo_p lo_n bb_p bb_n if_p if_n nmix qbias | 4.0 mA each (200 units of nmix) |
+| `mixer` (I and Q) | vss lo_p lo_n bb_p bb_n if_p if_n nmix qbias trim_p[5:0] trim_n[5:0] | 4.0 mA each (200 units of nmix), and up to 62 uA in its DAC |
+| `trim_dac` (in each mixer) | vss nmix out_p out_n p[5:0] n[5:0] | none at zero code, 0.99 uA a unit |
 | `out_buffer` | vdd vss if_p if_n out_p out_n nbias pwrdn | 10 mA (500 units of nbias) |
 | `bias` | vdd vss ibias band en nbias ngm nswing nmix sel_lo sel_hi vcm qbias pwrdn | 0.63 mA (measured, bias bench at tt) |
-| `proquad` | vdd vss lo_in bb_ip bb_in bb_qp bb_qn band en out_p out_n ibias | instances only |
+| `proquad` | vdd vss lo_in bb_ip bb_in bb_qp bb_qn band en out_p out_n ibias trim_ip[5:0] trim_in[5:0] trim_qp[5:0] trim_qn[5:0] | instances only |
+| `trim_register` (RTL) | sclk sdi csb rst_n sdo trim_ip[5:0] trim_in[5:0] trim_qp[5:0] trim_qn[5:0] | 269 sky130hd cells, 43 flip-flops |
 
 Two port lists differ from the plan. `qgen` and `mixer` have no vdd, because none of their
 devices uses it. `qgen` takes the two switch gate drives `sel_lo` and `sel_hi` in place of
@@ -292,24 +319,19 @@ make test        # the tests: python3 -m pytest -q tests
 ```
 
 Each bench target first draws the quadrature generator (`make layout` writes
-`build/gds/qgen.gds`), because its extraction is simulated. `make lo-chain`, `make mixer` and
-`make model` run those benches at tt, and `make signoff` runs the whole sign-off of both
+`build/gds/qgen.gds`), because its extraction is simulated. `make lo-chain`, `make mixer`,
+`make model`, `make trim-dac` and `make cosim` run those benches at tt, `make trim` runs the
+trim search over the 16 mismatch samples, `make logic` and `make flow` run the register's
+testbenches and its OpenROAD flow, and `make signoff` runs the whole sign-off of both
 configurations. These targets record runs in `doc/` and are not run by CI: `make crossings`
 (`doc/crossings.rst`), `make sweep` and `make montecarlo` (the model over the band and over
-mismatch), `make noise` (the `.noise` estimate, `doc/noise.rst`), `make lo-range` (the LO drive
-range, `doc/lo_range.rst`), `make bb-range` (the baseband common mode and amplitude,
+mismatch), `make noise` and `make noise-trim` (the `.noise` estimate at zero code and with
+both trim codes at 63, `doc/noise.rst` and `doc/noise_trim.rst`), `make lo-range` (the LO
+drive range, `doc/lo_range.rst`), `make bb-range` (the baseband common mode and amplitude,
 `doc/bb_range.rst`) and `make plots` (the datasheet's plots from those records and a
-sideband run at the five corners). The recorded runs share one runner, `proquad/runs.py`. One
-sideband run at tt and 1.8 GHz takes 29 s of CPU on one thread (measured with `/usr/bin/time`
-on the deck that `make sideband` writes, with signoff's `.spiceinit`). The budget is 60 s.
-The model bench's records start 230 ns after the LO, and it runs two decks at a time, so each
-of its four LOs takes about 2.5 minutes. The planted fault on the model aims at the short
-model_fit bench (the fit alone, at 30 ns and 1.8 GHz, about a minute).
-The settling bench runs 480 ns and the turn-on bench 1.6 us, about 2 and 4 minutes of one
-core a run. A whole CI run on a clean clone takes about 22 minutes on 8 idle cores, over
-its 20 minute aim. Each simulation takes two to three times its single-run time when eight
-run at once, so the run is bound by the total work, and a quarter of that is the model
-bench's 230 ns records, which the model's agreement row needs (design notes).
+sideband run at the five corners). The recorded runs share one runner, `proquad/runs.py`.
+
+RUN_TIMES
 
 ## Sign-off
 

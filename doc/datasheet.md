@@ -5,9 +5,10 @@ path of a sub-2 GHz multimode radio. It takes a single-ended LO of 0.6 to 1.8 GH
 differential baseband signals, and delivers the upper sideband into the 100 ohm differential
 input of a PA driver. Quadrature comes from two band-switched two-stage RC polyphase filters
 (0.6 to 1.05 GHz and 1.05 to 1.8 GHz) behind an active balun, followed by six-stage limiting
-buffers, two Gilbert mixers on a shared load and AC-coupled source followers. The macro has
-no logic. The band-select pin drives two static inverters in the bias block, and the `en`
-pin an inverter that powers every bias line down.
+buffers, two Gilbert mixers on a shared load and AC-coupled source followers. The band-select
+pin drives two static inverters in the bias block, and the `en` pin an inverter that powers
+every bias line down. A serial register, the macro's only logic, holds the codes of a signed
+current DAC in each mixer that trims the LO leakage.
 
 ```
 lo_in ─ lo_balun ─┬─ MIM ─ sw ─ low-band PPF  (0.60-1.05 GHz) ─ sw ─┬─ lo_buffer I ─ mixer I ─┐
@@ -15,6 +16,9 @@ lo_in ─ lo_balun ─┬─ MIM ─ sw ─ low-band PPF  (0.60-1.05 GHz) ─ sw
                          band ─ bias ─┘                               bb_i ─┘    bb_q ─┘                    100 ohm diff
 ibias ─ bias ─ nbias (balun, followers), ngm (buffer gain stages), nswing (buffer last stage),
    en ─┘       nmix (mixer sinks), vcm, qbias, the switch gates, pwrdn (every divider header)
+
+sclk, sdi, csb, rst_n ─ trim_register ─ trim_ip/trim_in[5:0] ─ trim DAC in mixer I ─ com_p/com_n
+                sdo ─┘               └─ trim_qp/trim_qn[5:0] ─ trim DAC in mixer Q ─ com_p/com_n
 ```
 
 Every figure below names the run that made it and whether it comes from the transistors
@@ -68,6 +72,9 @@ at the specification's 300 mV.
 | en | 1 runs the macro, 0 powers it down. An open pin is held low by a weak pull-down (the macro powers down), and a high level sinks 1.2 to 2.8 uA (ss_cold to ff_cold, bias block operating point). |
 | out_p/out_n | output. Its DC level is set by the followers' gate bias and Vgs, so it moves with the corner (below). |
 | ibias | bench current, pin at about 0.75 V when running. It sets the balun and follower currents and the tails of the two vdd/R loops. With en low it flows to vss through the bias block. |
+| sclk, sdi, csb | serial trim interface, CMOS level, SPI mode 0, 16-bit frames, sclk timed at 20 MHz (section "LO leakage trim") |
+| sdo | read-back, CMOS output, low while csb is high |
+| rst_n | asynchronous reset of the trim register, active low, both codes to zero |
 
 Output common mode, the mean of out_p and out_n over the sideband bench's record at 0 dBm LO
 (run S2, transistors, the same at every test LO to 1 mV):
