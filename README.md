@@ -331,7 +331,13 @@ drive range, `doc/lo_range.rst`), `make bb-range` (the baseband common mode and 
 `doc/bb_range.rst`) and `make plots` (the datasheet's plots from those records and a
 sideband run at the five corners). The recorded runs share one runner, `proquad/runs.py`.
 
-RUN_TIMES
+One sideband run at tt and 1.8 GHz takes 76 s of CPU on one thread at the 8 ps step
+(measured with `/usr/bin/time` on the deck that `make sideband` writes, with signoff's
+`.spiceinit`, on an idle machine), over the plan's 60 s budget on this machine. The model
+bench's records start 230 ns after the LO and run at 8 ps, two decks at a time. The planted
+fault on the model aims at the short model_fit bench (the fit alone, at 30 ns and 1.8 GHz).
+The settling bench runs 480 ns and the turn-on bench 1.6 us. A trim sample runs six to nine
+short transients of the whole modulator, two at a time where they are independent.
 
 ## Sign-off
 
