@@ -127,22 +127,21 @@ two budgets, and the figures below are those of the built DAC.
   the quad commutates to the LO. A DC current drawn from one common source is commutated in
   exactly the same way, so the DAC sinks there and needs no vdd.
 - Range. 5 sigma of 1.3 mV is 6.5 mV, which is 45 uA at 6.94 mS. The DAC's full scale is
-  63 units of 0.99 uA at tt. By operating points its range at the baseband input is 8.9 mV
-  at tt and 7.7 mV at worst (ss_cold), because the unit current and the pair's Gm both fall
-  with a high poly resistor.
-- Step. One unit is 0.14 mV at the baseband input at tt and 0.17 mV at ff_cold. Half a step
-  in both paths is sqrt(2) x 0.083 mV against 300 mV of baseband at ff_cold, -68 dBc, against
-  the -65 dBc limit.
-- Unit. W = 0.5 um, L = 2.25 um takes 0.99 uA from the 20 uA unit's gate (W = 4 um,
-  L = 0.5 um) at tt. The plan's W = 1 um, L = 4.5 um matched better (2% against 4.5% unit
-  sigma in an operating-point draw of 100 units) but put 2.4 pF of gate on the sinks' filter
-  (T3). The bits are separate instances with m = 2^k, so each bit has its own draw, and the
-  carry into the 32-unit bit has 0.36 unit of sigma.
-- Gate filter. The DAC's gate has its own 84 kohm and 1 pF MIM from ``nmix`` (134 ns with the
+  63 units of about 1 uA at tt, so its range at the baseband input is near 9 mV at tt and
+  smallest at the slow corners, because the unit current and the pair's Gm both fall with a
+  high poly resistor (figures per corner in the datasheet).
+- Step. One unit is about 0.15 mV at the baseband input. Half a step in both paths is
+  sqrt(2) x 0.075 mV against 300 mV of baseband, -69 dBc, against the -65 dBc limit.
+- Unit. W = 1 um, L = 4.5 um takes 1.03 uA from the 20 uA unit's gate (W = 4 um,
+  L = 0.5 um) at tt, with 2% sigma in an operating-point draw of 100 units. The bits are
+  separate instances with m = 2^k, so each bit has its own draw, and the carry into the
+  32-unit bit has 0.16 unit of sigma. Its 2.4 pF of gate would have slowed the sinks' filter
+  by 70% (T3), so the DAC has a gate filter of its own.
+- Gate filter. The DAC's gate has its own 42 kohm and 1 pF MIM from ``nmix`` (140 ns with the
   unit gates), so the sinks' filter and the turn-on do not change with the code (T3). A
-  one-sided sink turns gate noise into a differential current (T5). Below the 1.2 MHz corner
-  the resistor's 37 nV/sqrt(Hz) through the full-code DAC's gm is larger than the sinks' own
-  noise, so close-in noise rises at large codes. At 20 MHz the filter takes it down by 17.
+  one-sided sink turns gate noise into a differential current (T5). Below the 1.1 MHz corner
+  the resistor's 26 nV/sqrt(Hz) through the full-code DAC's gm is comparable to the sinks'
+  own noise, so close-in noise rises at large codes. At 20 MHz the filter takes it down by 18.
 - Switches. Every switch is minimum (0.42 um / 0.15 um), and the six on each common source
   share drains in pairs, because the common sources carry the LO at twice its frequency and
   their capacitance moves CIM3 (below). The 32-unit bit drops 0.11 V at ss_cold (25 uA with
@@ -168,6 +167,22 @@ Failures met while building it:
   stayed unknown until the first ``csb`` rising edge. In silicon the clear is a level. The
   co-simulation stimulus now starts both inactive and takes them to their levels at 10 and
   20 ns, as the logic testbench's reset test does.
+- The first sign-off run with the DAC (S3 below) failed ``trim_dac_monotonic`` in 3 of 16
+  samples (smallest step -0.28 of the mean in sample 10). Those units were W = 0.5 um,
+  L = 2.25 um (4.5% sigma), chosen for a quarter of the gate area before the DAC had its own
+  filter, and the switches had been cut to minimum for the common sources' capacitance. The
+  32-unit bit's switch then drops 0.1 V, four times the 8-unit bit's, and the short unit's
+  output conductance made that bit 0.37 unit short at tt (0.56 at ss_hot), on top of
+  0.36 unit of random carry. The units are back to W = 1 um, L = 4.5 um, whose gate now
+  loads only the DAC's own filter.
+- With the long units the co-simulation read the Q path 13% high 150 ns after its frame. A
+  DAC bench that switched every bit on at once showed why: the current overshoots by 73%
+  (32% with the short units) and takes several hundred nanoseconds to settle, because the
+  sinks come out of deep triode and their channel charge kicks the gate filter. A radio
+  writes its codes and waits, so the co-simulation judges each step 1 us after its frames.
+  The trim search had stepped the codes inside a run, 1.5 ns before each leakage window, so
+  its slopes read high and its first Newton steps fell short. Each code now has a run of its
+  own, set from the operating point.
 - At zero code the DAC moved CIM3. With the plan's wider switches and a 5 fF stub the
   sideband deck read CIM3 0.05 to 0.62 dB better at every corner and LO, most at ss_hot and
   1.8 GHz, while image rejection, output and power moved 0.17 dB at most. Runs of that one
@@ -177,10 +192,17 @@ Failures met while building it:
   1.8 GHz (-48.04 to -48.29 dBc, sideband deck at 8 ps), still in the better direction. CIM3
   there moves about 0.07 dB for each femtofarad on the common sources, which the drawn mixer
   must keep in mind.
+- Checks of the review's cases on the built DAC, outside CI. The turn-on bench at ss_cold
+  with the I code at 63 (``signoff sim`` of the turnon bench with ``--at code_i=63``) read
+  890 ns against the 1000 ns limit. ``make noise`` at zero code gives the same 20 MHz figures
+  as before the DAC (-145.1 dBm/Hz at 1.8 GHz, -142.9 at 0.6 GHz), and ``make noise-trim``
+  with both codes at 63 leaves the totals unchanged, with the mixer chain 0.1 dB higher at
+  20 MHz and 0.4 dB higher at 1 MHz (T5).
 - The search as planned cost 215 to 340 s of one core a sample (T1). It now runs short
-  transients with a 10 ns settling time and an 8 ps step, and reads the wanted sideband from
-  one 10 ns window of a 100 MHz baseband. That window reads 0.17 dB below the 20 MHz sideband
-  deck at tt and 1.8 GHz and 0.12 dB below at 0.6 GHz, so the leakage in dBc is that much
+  transients with a 10 ns settling time and an 8 ps step, judges leakage-only runs, stops at
+  -65 dBc, and reads the wanted sideband from one 10 ns window of a 100 MHz baseband. In
+  mismatch sample 1 that window read 0.17 dB below the nominal 20 MHz sideband deck at tt and
+  1.8 GHz and 0.12 dB below at 0.6 GHz, so the leakage in dBc is about that much
   pessimistic.
 
 Settling after the LO starts
@@ -347,6 +369,9 @@ Benches
   moved by more than 0.10 dB (CIM3 at ff_cold, 1.8 GHz, -39.74 to -39.84 dBc), and one run
   takes about two thirds of the time at 8 ps. The model bench's 230 ns records run at 8 ps too
   (``--largest-step``), because they are a quarter of CI's work.
+  With the DAC in place and both at 8 ps, the model's agreement at tt was 0.72, 0.84, 0.90
+  and 0.23 dB at 0.6, 1.0, 1.1 and 1.8 GHz (``signoff sim`` of the model bench), against
+  0.13, 0.80, 0.79 and 0.20 dB in S2 at 4 ps before the DAC, and the 2 dB limit.
 - The sideband deck had a ``.tran`` card and ran the analysis again from its control block.
   The second run failed the power measure and doubled the CPU time. The analysis now runs
   from the control block only.

@@ -469,8 +469,9 @@ five faults.
        unequal I and Q codes would settle the two sink gates apart.
      - medium
      - The DAC gates have their own filter from ``nmix`` (a res_high_po and a MIM), so the
-       sink filter and the sideband's settling do not depend on the code. The unit is
-       W = 0.5 um, L = 2.25 um (0.99 uA at tt, 4.5% sigma), a quarter of the gate area.
+       sink filter and the sideband's settling do not depend on the code. The unit stays
+       W = 1 um, L = 4.5 um (1.03 uA at tt, 2% sigma), because a quarter of the area left
+       the DAC non-monotonic in 3 of 16 samples (design notes).
      - turnon at ss_cold and ff_hot, and once at ss_cold with the I code at 63 (design
        notes); ``trim_dac`` rows; the sideband rows at zero code against their values
        before the DAC (design notes).

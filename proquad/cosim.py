@@ -25,7 +25,9 @@ RESET_START = 20e-9
 RESET_END = 100e-9
 FIRST_FRAME = 200e-9
 FRAME_GAP = 80e-9
-SETTLE = 150e-9
+# A DAC that switches on overshoots while its gate filter (about 150 ns) takes back the kick
+# of its sinks' channel charge, so each step is judged 1 us after its last frame.
+SETTLE = 1e-6
 ADDRESS = {"i": 0x00, "q": 0x01}
 COLUMNS = ("i_ip", "i_in", "i_qp", "i_qn", "v(sdo)")
 
@@ -60,7 +62,10 @@ def frames():
 
 
 def frame_start(index):
-    return FIRST_FRAME + index * (16 * PERIOD + PERIOD / 2 + FRAME_GAP)
+    """Frames follow each other FRAME_GAP apart, with SETTLE more after each step's two writes."""
+    _, checks = frames()
+    waits = sum(1 for count in checks if count <= index)
+    return FIRST_FRAME + index * (16 * PERIOD + PERIOD / 2 + FRAME_GAP) + waits * SETTLE
 
 
 def frame_end(index):

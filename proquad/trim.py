@@ -100,13 +100,14 @@ class Search:
 
 def search(probe_run, judge_run, start=(0, 0), probe=PROBE, run_limit=RUN_LIMIT, target_dbc=TARGET_DBC):
     """Trim both codes. probe_run(schedule) returns the leakage phasor at each code pair of the
-    schedule and the wanted sideband's amplitude, from one simulator run, and judge_run(codes)
-    the leakage phasor at one code pair from another. The search stops when the leakage is at
-    or under target_dbc, when a Newton step leads to codes already judged, or at run_limit runs."""
+    schedule, the wanted sideband's amplitude and the number of simulator runs it took, and
+    judge_run(codes) the leakage phasor at one code pair from one more run. The search stops
+    when the leakage is at or under target_dbc, when a Newton step leads to codes already
+    judged, or at run_limit runs."""
     result = Search(start=tuple(start))
     schedule = probes(result.start, probe)
-    phasors, result.usb = probe_run(schedule)
-    result.runs += 1
+    phasors, result.usb, runs = probe_run(schedule)
+    result.runs += runs
     result.base = phasors[0]
     slope_i, slope_q = slopes(schedule, phasors)
 

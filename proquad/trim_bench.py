@@ -124,7 +124,12 @@ class Modulator:
         return phasors, abs(tones["usb"])
 
     def probe_run(self, flo, schedule, temperature=None):
-        return self.run(flo, schedule, usb=True, temperature=temperature)
+        """Each code pair of the schedule in a run of its own, the first with the wanted sideband.
+        A DAC that switches during a record overshoots for hundreds of nanoseconds, because its
+        sinks' channel charge kicks their gate filter, so every code is set from the start."""
+        first, usb = self.run(flo, schedule[:1], usb=True, temperature=temperature)
+        phasors = first + [self.judge_run(flo, codes) for codes in schedule[1:]]
+        return phasors, usb, len(schedule)
 
     def judge_run(self, flo, codes):
         return self.run(flo, [codes])[0][0]
@@ -142,9 +147,9 @@ def run(work, header, netlist):
     untrimmed = []
 
     def bottom_probe(schedule):
-        phasors, usb = modulator.probe_run(HOLD_LO, [(0, 0)] + schedule)
-        untrimmed.append(phasors[0])
-        return phasors[1:], usb
+        phasors, usb, runs = modulator.probe_run(HOLD_LO, schedule + [(0, 0)])
+        untrimmed.append(phasors[-1])
+        return phasors[:-1], usb, runs
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         temperature_runs = {name: pool.submit(modulator.probe_run, SEARCH_LO, [held], temperature)
@@ -165,7 +170,7 @@ def run(work, header, netlist):
         "runs_06": bottom.runs,
         "hold_06_dbc": bottom.before_dbc(),
     }
-    for name, (phasors, usb) in held_temperatures.items():
+    for name, (phasors, usb, _) in held_temperatures.items():
         figures[f"hold_{name}_dbc"] = trim.dbc(phasors[0], usb)
     figures["trimmed_dbc"] = max(figures["after_18_dbc"], figures["after_06_dbc"])
     figures["hold_dbc"] = max(figures["hold_06_dbc"], figures["hold_cold_dbc"], figures["hold_hot_dbc"])

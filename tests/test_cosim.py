@@ -45,7 +45,7 @@ def test_sdi_holds_each_bit_across_its_rising_edge():
 
 def record(unit=UNIT, swap_q=False, sdo_byte=0x60):
     """A record in which every step draws exactly its code's units, sampled finely."""
-    time = np.arange(0.0, 5.2e-6, 1e-9)
+    time = np.arange(0.0, cosim.judge_times()[-1] + 0.5e-6, 1e-9)
     columns = {name: np.zeros_like(time) for name in cosim.COLUMNS}
     edges = cosim.judge_times()
     for step, (code_i, code_q) in enumerate(cosim.STEPS):

@@ -29,7 +29,7 @@ class Plant:
 
     def leakage_run(self, schedule):
         self.leakage_runs += 1
-        return [self.leakage(codes) for codes in schedule], self.usb
+        return [self.leakage(codes) for codes in schedule], self.usb, len(schedule)
 
     def sideband_run(self, codes):
         self.sideband_runs += 1
@@ -90,8 +90,9 @@ def test_search_nulls_a_linear_leakage_in_few_runs():
     assert result.codes == (23, -42)
     assert result.before_dbc() == pytest.approx(20 * math.log10(abs(offset) / 0.2), abs=1e-9)
     assert result.after_dbc() < -70
+    # three probe runs, then one judged run
     assert plant.leakage_runs == 1
-    assert result.runs == plant.leakage_runs + plant.sideband_runs <= 3
+    assert result.runs == 3 + plant.sideband_runs <= 5
 
 
 def test_search_corrects_wrong_slopes_and_dac_steps():
@@ -110,7 +111,7 @@ def test_search_stops_at_the_run_limit():
     calls = []
 
     def leakage_run(schedule):
-        return [1e-4 * (1 + codes[0]) + 1e-4j * (1 + codes[1]) for codes in schedule], 0.2
+        return [1e-4 * (1 + codes[0]) + 1e-4j * (1 + codes[1]) for codes in schedule], 0.2, 1
 
     def sideband_run(codes):
         calls.append(codes)
@@ -151,8 +152,8 @@ def test_search_stops_where_bit_0_makes_two_codes_alternate(bit0, fraction):
 def test_search_run_limit_below_the_records_it_needs_is_kept():
     slope = 1e-5 * np.exp(0.9j)
     plant = Plant(-(20.4 * slope + 7.2j * slope), slope * 1.3, 1j * slope * 0.8)
-    result = trim.search(plant.leakage_run, plant.sideband_run, run_limit=2)
-    assert result.runs == 2
+    result = trim.search(plant.leakage_run, plant.sideband_run, run_limit=4)
+    assert result.runs == 4
     assert plant.sideband_runs == 1
 
 
@@ -162,7 +163,7 @@ def test_search_stops_at_its_target():
     # the probes read 10 percent long, so the first step lands 2 codes short in I
     plant.errors = {("i", 16): 1.6}
     stopped = trim.search(plant.leakage_run, plant.sideband_run, target_dbc=-60)
-    assert stopped.runs == 2 and stopped.codes == (18, 10)
+    assert stopped.runs == 4 and stopped.codes == (18, 10)
     assert stopped.after_dbc() == pytest.approx(20 * math.log10(2 * 1e-4 / 0.2), abs=1e-6)
     further = trim.search(plant.leakage_run, plant.sideband_run, target_dbc=-70)
-    assert further.codes == (20, 10) and further.runs == 3
+    assert further.codes == (20, 10) and further.runs == 5

@@ -171,7 +171,7 @@ lies 90 degrees apart.
 |---|---|
 | code | sign and 6-bit magnitude a path, -63 to +63, positive draws from `com_p` |
 | DAC | binary-weighted NMOS sinks of 1, 2, 4, 8, 16 and 32 units, each steered by two minimum NMOS switches to `com_p` or `com_n` |
-| unit | nfet_01v8 W = 0.5 um, L = 2.25 um, 0.99 uA at tt, on the DAC's own gate filter (84 kohm and 1 pF from `nmix`) |
+| unit | nfet_01v8 W = 1 um, L = 4.5 um, 1.03 uA at tt, on the DAC's own gate filter (42 kohm and 1 pF from `nmix`) |
 | range | 8.9 mV at the baseband input at tt (the pair's Gm is 6.9 mS), 6.5 mV (5 sigma) or more at every corner |
 | step | 0.14 mV at the baseband input at tt, so half a step in both paths leaves -69 dBc |
 | zero code | all twelve switches open, no DAC current and no DAC noise |
@@ -181,7 +181,7 @@ tracks the pair's transconductance over the corners, and a code found at 27 C ho
 temperature to the extent that the sinks' own offset, which moves with their gm, allows.
 The gate filter is the DAC's own, so the sinks' filter and the turn-on do not depend on the
 code, and noise on the DAC gate, which a one-sided sink turns into a differential current,
-is filtered below 1.2 MHz. At zero code the mixer differs only by the open switches' drains
+is filtered below 1.1 MHz. At zero code the mixer differs only by the open switches' drains
 and a 2 fF stub on each common source.
 
 The codes sit in a serial trim register (`rtl/trim_register.sv`), the macro's only logic,
@@ -210,15 +210,17 @@ For example, the frame 0x0045 writes -5 into TRIM_I, and the frame 0x8100 reads 
 
 A radio trims once, by an iterative search on the measured leakage. The `trim` command bench
 (`proquad/trim_bench.py`, search in `proquad/trim.py`) does the same on the transistors for
-each mismatch sample at tt. Each simulator run is a short transient of the whole modulator:
-10 ns of settling, then leakage windows of whole LO periods with the baseband at its common
-mode, the codes stepping between windows. The first run of a search reads the leakage at the
-start codes and with each code 16 steps away, which gives the leakage phasor and its slope in
-each code. Newton steps on both codes at once follow, each judged in a run that also starts a
-100 MHz baseband for a 10 ns window of the wanted sideband, against which the leakage is
-given in dBc. The search keeps the best record and stops when a step leads to codes already
-judged, or at 8 runs. It searches at 1.8 GHz, holds those codes at 0.6 GHz and at -40 and
-85 C, and searches again at 0.6 GHz.
+each mismatch sample at tt. Each simulator run is a short transient of the whole modulator
+with its codes set from the start: 10 ns of settling, then a leakage window of whole LO
+periods with the baseband at its common mode. Three runs read the leakage at the start codes
+and with each code 16 steps away, which gives the leakage phasor and its slope in each code,
+and the first of them also starts a 100 MHz baseband for a 10 ns window of the wanted
+sideband, against which the leakage is given in dBc. Newton steps on both codes at once
+follow, one run each. The search keeps the best run and stops at -65 dBc, when a step leads
+to codes already judged, or at 8 runs. It searches at 1.8 GHz, holds those codes at 0.6 GHz
+and at -40 and 85 C, and searches again at 0.6 GHz. Codes are never switched within a run,
+because a DAC that switches on overshoots by up to 70% while its gate filter takes back the
+kick of its sinks' channel charge, for several hundred nanoseconds.
 
 ## Model
 
@@ -284,7 +286,7 @@ is simulated, and its netlist is the LVS source.
 | `qgen` | vss lo_p lo_n sel_lo sel_hi li_p li_n lq_p lq_n vcm | none |
 | `lo_buffer` (I and Q) | vdd vss in_p in_n out_p out_n ngm nswing pwrdn | 7.08 mA each (229 units of ngm, 125 of nswing), and 36 uA in the gate bias divider |
 | `mixer` (I and Q) | vss lo_p lo_n bb_p bb_n if_p if_n nmix qbias trim_p[5:0] trim_n[5:0] | 4.0 mA each (200 units of nmix), and up to 62 uA in its DAC |
-| `trim_dac` (in each mixer) | vss nmix out_p out_n p[5:0] n[5:0] | none at zero code, 0.99 uA a unit |
+| `trim_dac` (in each mixer) | vss nmix out_p out_n p[5:0] n[5:0] | none at zero code, 1.03 uA a unit |
 | `out_buffer` | vdd vss if_p if_n out_p out_n nbias pwrdn | 10 mA (500 units of nbias) |
 | `bias` | vdd vss ibias band en nbias ngm nswing nmix sel_lo sel_hi vcm qbias pwrdn | 0.63 mA (measured, bias bench at tt) |
 | `proquad` | vdd vss lo_in bb_ip bb_in bb_qp bb_qn band en out_p out_n ibias trim_ip[5:0] trim_in[5:0] trim_qp[5:0] trim_qn[5:0] | instances only |
