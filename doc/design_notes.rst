@@ -167,8 +167,8 @@ Failures met while building it:
   stayed unknown until the first ``csb`` rising edge. In silicon the clear is a level. The
   co-simulation stimulus now starts both inactive and takes them to their levels at 10 and
   20 ns, as the logic testbench's reset test does.
-- The first sign-off run with the DAC (S3 below) failed ``trim_dac_monotonic`` in 3 of 16
-  samples (smallest step -0.28 of the mean in sample 10). Those units were W = 0.5 um,
+- The first clean-clone CI run with the DAC (commit 5ea56de) failed ``trim_dac_monotonic`` in
+  3 of 16 samples (smallest step -0.28 of the mean in sample 10). Those units were W = 0.5 um,
   L = 2.25 um (4.5% sigma), chosen for a quarter of the gate area before the DAC had its own
   filter, and the switches had been cut to minimum for the common sources' capacitance. The
   32-unit bit's switch then drops 0.1 V, four times the 8-unit bit's, and the short unit's
@@ -183,6 +183,14 @@ Failures met while building it:
   The trim search had stepped the codes inside a run, 1.5 ns before each leakage window, so
   its slopes read high and its first Newton steps fell short. Each code now has a run of its
   own, set from the operating point.
+- The codes hold over the band with the least margin. In the sign-off run S3 the codes found
+  at 1.8 GHz leave -51.8 dBc at 0.6 GHz in sample 1 and -52.2 dBc in sample 4, against
+  -50 dBc, while the same samples trim to -70 and -72 dBc at either LO on their own. The
+  null moves by two or three steps between the bands, because the leakage that does not come
+  from the baseband offsets (the LO's feedthrough to the IF and the quads' threshold mismatch
+  against their current) depends on the LO path. With the probes kicked by switching codes
+  inside a run (first CI run) the search ended on other codes, and the same samples held at
+  -55 to -58 dBc, so the hold figure moves by a few dB with the code that the search picks.
 - At zero code the DAC moved CIM3. With the plan's wider switches and a 5 fF stub the
   sideband deck read CIM3 0.05 to 0.62 dB better at every corner and LO, most at ss_hot and
   1.8 GHz, while image rejection, output and power moved 0.17 dB at most. Runs of that one
@@ -372,6 +380,14 @@ Benches
   With the DAC in place and both at 8 ps, the model's agreement at tt was 0.72, 0.84, 0.90
   and 0.23 dB at 0.6, 1.0, 1.1 and 1.8 GHz (``signoff sim`` of the model bench), against
   0.13, 0.80, 0.79 and 0.20 dB in S2 at 4 ps before the DAC, and the 2 dB limit.
+- CI with the trim took 70 minutes on a clean clone of 5ea56de and 64 minutes on one of
+  195c10c (S3), on a machine that runs one sideband deck in 76 s alone at 8 ps, against 36 s
+  at 4 ps on the machine of the earlier 21 to 23 minute runs. S3's logs put the work at
+  about 29,000 run-seconds in the modulator's configuration: sideband 8,600, trim 5,900,
+  model 3,900, settling 3,700, LO chain 2,200, turn-on 1,900, the rest under 1,000 each. Before the change
+  the sideband and model work would have been about half again as large at 4 ps, which is
+  about what the trim adds, so the whole is near the earlier run's. The 25 minute target
+  was not measured on a comparable machine.
 - The sideband deck had a ``.tran`` card and ran the analysis again from its control block.
   The second run failed the power measure and doubled the CPU time. The analysis now runs
   from the control block only.

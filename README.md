@@ -45,25 +45,25 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row per corner 
 power-down and turn-on, settling, the baseband and LO drive ranges, the model's sweep and
 mismatch draws, the noise estimate, power at every corner, and the main plots.
 
-All figures below come from one sign-off run, S2: `make layout`, then `signoff run
-signoff/proquad.toml` and `signoff run signoff/qgen.toml` on a clean clone of commit 44fb916,
-with the five corners and the 16 mismatch samples at tt. The quadrature generator is
-simulated from its drawn layout, extracted with capacitance; every other block is its
-schematic, as transistors with estimated wire loads. Where a row covers several LOs, the worst
-is given. Only the last row involves the model. Later commits change only benches: the
-settling bench's time step (4 to 8 ps, which moved its figures by under 0.2 dB at tt and
-ss_hot), the turn-on bench's (10 to 20 ps, the same turn-on times), and the model bench
-running two decks at a time.
+All figures below come from one sign-off run, S3: `.ci/run` (the tests, `make layout`, then
+`signoff run` of `signoff/proquad.toml` and `signoff/qgen.toml`) on a clean clone of commit
+195c10c, with the five corners and the 16 mismatch samples at tt, the trim DACs at zero
+code except in the trim benches. The quadrature generator is simulated from its drawn
+layout, extracted with capacitance; every other block is its schematic, as transistors with
+estimated wire loads. Where a row covers several LOs, the worst is given. Only the last row
+involves the model. Since the previous sign-off run (S2), the sideband deck and the model
+bench's 230 ns records run at an 8 ps step, which moved no row's worst figure by more than
+0.1 dB on the design before the DAC (design notes).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| IRR at 0.6, 1.0, 1.1, 1.8 GHz | -30 dBc | -54.3 | -42.4 | -45.6 | -52.3 | -51.0 |
-| IRR, worst of 16 mismatch samples at 0.6 and 1.8 GHz | -30 dBc | -42.6 | | | | |
-| LO leakage, worst of the same samples, no trim | -28 dBc | -40.4 | | | | |
-| CIM3 at LO - 3 fbb | -35 dBc | -42.8 | -46.3 | -42.2 | -39.7 | -44.6 |
-| upper sideband, worst of the four LOs (at 1.8 GHz) | -10 dBm | -7.79 | -8.73 | -7.49 | -6.71 | -8.92 |
-| power, worst of the four LOs | 80 mW at tt | 73.9 | 59.5 | 54.8 | 91.3 | 74.1 |
-| model IRR against the transistors, 0.6 to 1.8 GHz | 2 dB | 0.80 (1.0 GHz) | | | | |
+| IRR at 0.6, 1.0, 1.1, 1.8 GHz | -30 dBc | -54.2 | -42.4 | -45.6 | -52.4 | -51.0 |
+| IRR, worst of 16 mismatch samples at 0.6 and 1.8 GHz | -30 dBc | -42.8 | | | | |
+| LO leakage, worst of the same samples, no trim | -28 dBc | -41.4 | | | | |
+| CIM3 at LO - 3 fbb | -35 dBc | -42.9 | -46.3 | -42.4 | -39.9 | -44.7 |
+| upper sideband, worst of the four LOs (at 1.8 GHz) | -10 dBm | -7.80 | -8.74 | -7.49 | -6.72 | -8.94 |
+| power, worst of the four LOs | 80 mW at tt | 73.9 | 59.5 | 54.7 | 91.3 | 74.1 |
+| model IRR against the transistors, 0.6 to 1.8 GHz | 2 dB | 0.90 (1.1 GHz) | | | | |
 
 The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C) and ss_cold (1.62 V, -40 C) with
 resistors and capacitors high, and ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 85 C) with them
@@ -77,34 +77,46 @@ one unmet row is the LO swing at the filter input, an own row recorded as out of
 (below).
 
 The benches carry the project's own rows, taken from the plan's budgets and the design
-reviews (same run, worst over the corners each runs at).
+reviews (same run, worst over the corners or samples each runs at).
 
 | row | bench figure | budget | worst | where |
 |---|---|---|---|---|
-| settle_image | change of the image phasor from the deck's 30 ns record to one 400 ns later | -66 dBc | -69.3 | tt, 1.8 GHz |
-| settle_cim3 | the same for the CIM3 phasor | -65 dBc | -70.2 | ss_hot, 1.8 GHz |
+| settle_image | change of the image phasor from the deck's 30 ns record to one 400 ns later | -66 dBc | -69.4 | tt, 1.8 GHz |
+| settle_cim3 | the same for the CIM3 phasor | -65 dBc | -70.1 | ss_hot, 1.8 GHz |
 | settle_usb | the same for the wanted sideband | 0.05 dB | 0.016 | ss_hot, 1.8 GHz |
-| powerdown_current | supply current with en low and the bench current applied, from a transient | 10 uA | 1.63 | ff_hot |
-| turn_on | en rising to the wanted sideband within 0.1 dB and the image within -66 dBc of final | 1 us | 860 ns | ss_cold, 1.8 GHz |
-| turn_on_aim (stretch) | the same against the aim | 200 ns | 860 ns, missed | ss_cold |
+| powerdown_current | supply current with en low and the bench current applied, from a transient | 10 uA | 1.61 | ff_hot, 1.8 GHz |
+| turn_on | en rising to the wanted sideband within 0.1 dB and the image within -66 dBc of final | 1 us | 835 ns | ss_cold, 1.8 GHz |
+| turn_on_aim (stretch) | the same against the aim | 200 ns | 835 ns, missed | ss_cold |
 | startup_en | constant-gm current 1 us after en rises from a power-down, share of DC | 0.95 | 1.000 | ss_cold, ff_hot |
 | lo_h3 | third harmonic at the filter input, 0.6 and 1.05 GHz | -46 dBc | -48.0 | ss_hot, 1.05 GHz |
 | lo_skew | I/Q zero-crossing skew at the quad gates, both edges | 2 degrees | 0.92 | ss_hot, 1.8 GHz |
 | lo_filter_swing | LO at the filter input, 1.8 GHz | 0.5 V | 0.101, out of reach | ff_hot |
-| lo_quad_swing | LO at the quad gates, 1.8 GHz | 0.6 V | 0.69 | ss_cold |
+| lo_quad_swing | LO at the quad gates, 1.8 GHz | 0.6 V | 0.69 | ss_cold, 1.8 GHz |
 | lo_switch_drop | input switch drop at the crest over the filter input | 14 % | 12.6 | ss_hot, 1.8 GHz |
 | lo_buffer_input | LO at the buffer inputs | 0.028 V | 0.029 | ff_hot, 1.8 GHz |
-| mixer_mod_index | baseband pair modulation index, 1.8 GHz | 0.65 | 0.605 | ss_cold |
-| mixer_headroom | least Vds - Vdsat of the baseband pairs | 0 V | 0.032 | ss_hot, 0.6 GHz |
-| mixer_quad_headroom | least Vds - Vdsat of the quads at the LO zero crossings | 0 V | 0.072 | ff_hot, 0.6 GHz |
-| mixer_sink_headroom | least Vds - Vdsat of the baseband sinks | 0 V | 0.065 | ff_cold, 1.8 GHz |
+| mixer_mod_index | baseband pair modulation index, 1.8 GHz | 0.65 | 0.605 | ss_cold, 1.8 GHz |
+| mixer_headroom | least Vds - Vdsat of the baseband pairs | 0 V | 0.031 | ss_hot, 0.6 GHz |
+| mixer_quad_headroom | least Vds - Vdsat of the quads at the LO zero crossings | 0 V | 0.071 | ff_hot, 0.6 GHz |
+| mixer_sink_headroom | least Vds - Vdsat of the baseband sinks | 0 V | 0.065 | ff_cold, 0.6 GHz |
 | buffer_compression | what is left at the quad gates of a 0.67 dB step at the buffer inputs | 0.04 dB | 0.005 | ff_hot, 1.8 GHz |
 | mixer_lo_swing | LO at the quad gates in the mixer bench | 0.6 V | 0.69 | ss_cold, 1.8 GHz |
 | bias_current | bias block supply current at tt | 1 mA | 0.63 | tt |
 | bias_gm_line | constant-gm unit current | 10 to 36 uA | 12.2 and 31.5 | ss_cold and ff_hot |
 | bias_swing_law, bias_mix_law | unit current times R over vdd | 0.279 to 0.308 | 0.294 to 0.300 | ss_cold, ff_cold |
 | model_irr | the model's image rejection at the four test LOs, tt | -30 dBc | -53.3 | tt, 1.8 GHz |
-| model_fit_irr | the model fitted from the block benches' 30 ns records at 1.8 GHz, tt (added after S2) | -30 dBc | -52.1 | tt, 1.8 GHz, `signoff sim` of the model_fit bench on the tree that added the row |
+| model_fit_irr | the model fitted from the block benches' 30 ns records at 1.8 GHz, tt | -30 dBc | -52.1 | tt, 1.8 GHz |
+| trim_dac_range | DAC full scale at the baseband input, smaller of the signs and paths | 6.5 mV | 8.43 | ss_hot |
+| trim_dac_half_step | leakage that half the largest DAC step leaves in both paths, by the model | -65 dBc | -68.2 | ff_cold |
+| trim_dac_monotonic | smallest DAC step of either path, share of the mean step, 16 samples | 0 | 0.49 | tt, sample 10 |
+| trim_leakage | LO leakage after the search, worse of 0.6 and 1.8 GHz, 16 samples | -55 dBc | -65.2 | tt, sample 13 |
+| trim_leakage_aim (stretch) | the same against the aim | -60 dBc | -65.2 | tt, sample 13 |
+| trim_runs | simulator runs of one search, 16 samples | 8 | 6 | tt, sample 1 |
+| trim_hold | codes found at 1.8 GHz and 27 C held at 0.6 GHz, -40 C and 85 C, 16 samples | -50 dBc | -51.8 | tt, sample 1 |
+| cosim_failures | DAC currents at five code pairs and the read-back, register in Icarus under ngspice | 0 | 0 | tt |
+| logic_failures, logic_unknown_outputs | register testbench failures, and unknown outputs after reset | 0 | 0, 0 | no corner |
+| flow_setup_slow, flow_setup_fast | worst setup and recovery slack of the routed register | 0 ns | 7.82, 9.20 | slow, fast |
+| flow_hold_slow, flow_hold_fast | worst hold and removal slack | 0 ns | 0.89, 0.24 | slow, fast |
+| flow_route_violations | violations left by the detailed router | 0 | 0 | routed |
 
 The locked start-up and loop rows hold as well: the reference current 1 us after a 1 us or
 1 ms supply ramp and over a DC sweep of vdd is at least 0.9999 of its DC value, at 12.2 uA
@@ -131,14 +143,14 @@ passives and 0.6 GHz, and the baseband pairs 0.027 V at ss, 1.62 V, 85 C, low pa
 
 `en` high runs the macro. With `en` low, every bias line is off: the dividers' PMOS headers
 open, the current lines and the constant-gm core are pulled to zero, and the references' PMOS
-gates are pulled to vdd. S2's turn-on bench holds `en` low for 300 ns with the LO, the
+gates are pulled to vdd. The turn-on bench holds `en` low for 300 ns with the LO, the
 baseband and the bench current running, averages the supply current over the last 100 ns of
 that, then raises `en` with a 1 ns edge through 1 kohm.
 
 | figure | ss_cold | ff_hot | limit |
 |---|---|---|---|
-| supply current with en low (uA) | 0.02 | 1.63 | 10, at ff_hot |
-| turn-on time at 1.8 GHz (ns) | 860 | 715 | 1000, aim 200 |
+| supply current with en low (uA) | 0.02 (S2) | 1.61 | 10, at ff_hot |
+| turn-on time at 1.8 GHz (ns) | 835 | 690 | 1000, aim 200 |
 
 The turn-on time runs from `en` rising until every later baseband-period record has its
 wanted sideband within 0.1 dB and its image within -66 dBc of the final record. The
@@ -340,6 +352,15 @@ bench's records start 230 ns after the LO and run at 8 ps, two decks at a time. 
 fault on the model aims at the short model_fit bench (the fit alone, at 30 ns and 1.8 GHz).
 The settling bench runs 480 ns and the turn-on bench 1.6 us. A trim sample runs six to nine
 short transients of the whole modulator, two at a time where they are independent.
+
+CI on a clean clone of 195c10c took 64 minutes on this machine (S3), over the 25 minute
+target. This machine runs one sideband deck in 76 s alone, where the machine that measured
+the previous 23-minute CI ran it in about 36 s at the old 4 ps step, so the time is not
+comparable as it stands. By the run times that S3 logged, the trim is about a quarter of the
+sign-off's work (the trim search about 5,900 run-seconds, the DAC and register benches
+about 1,400, of about 29,000), and the 8 ps step of the sideband deck and the model bench's records takes
+about as much back. On the earlier machine the run would then take about the same 23
+minutes, an estimate that has not been measured.
 
 ## Sign-off
 

@@ -89,6 +89,11 @@ at 0.6 GHz (arithmetic, not simulated).
 
 ## Performance
 
+The tables of this section and of the sections up to the trim come from S2, before the trim
+DACs, unless a table names another run. The README's results table gives the same rows from
+S3, with the DACs in place at zero code, and the section "LO leakage trim" gives the
+differences, 0.25 dB at most.
+
 Specification rows from the sign-off run S2 (transistors: the schematic with the extracted
 quadrature generator). Typical is tt, worst is the worst of the five corners at the row's LOs.
 Where a row covers several LOs, each corner's worst LO is given.
@@ -324,6 +329,140 @@ ran it at a 10 ps step; it now runs at 20 ps, which gave the same turn-on times 
 at ff_hot. An
 open en is held low by the weak pull-down, so the macro powers down.
 
+## LO leakage trim
+
+Each mixer has a signed current DAC that draws a DC current from one of its quad common
+sources, where the baseband pair's offset current acts, so a code in I and one in Q null the
+leakage phasor. The codes sit in a serial register, the macro's only logic. rst_n clears
+both codes, which opens every DAC switch, so the untrimmed figures of the performance table
+hold until codes are written.
+
+### DAC
+
+Sign and 6-bit magnitude a path (-63 to +63), binary-weighted NMOS sinks of 1 to 32 units
+(W = 1 um, L = 4.5 um a unit) on the DAC's own gate filter (42 kohm and 1 pF from the mixer's
+vdd/R line), each steered by two minimum NMOS switches. Positive codes draw from `com_p`. The
+trim_dac bench sweeps each path's code at DC and refers it to the baseband input by the
+common sources' differential voltage against that of a 1 mV baseband step (run S3,
+transistors):
+
+| corner | range (mV) | largest step (mV) | smallest step, share of mean | half a step in both paths (dBc) |
+|---|---|---|---|---|
+| tt | 9.22 | 0.148 | 0.85 | -69.1 |
+| ss_hot | 8.43 | 0.136 | 0.76 | -69.9 |
+| ss_cold | 8.74 | 0.141 | 0.77 | -69.6 |
+| ff_cold | 10.22 | 0.164 | 0.87 | -68.2 |
+| ff_hot | 8.85 | 0.142 | 0.84 | -69.5 |
+| limit | 6.5 or more | | above 0 (16 samples at tt) | -65 or less |
+
+The half-step figure is the LO leakage that half of the largest step leaves in both paths at
+once, by the model's relation between offset and leakage, so it is a model figure on measured
+steps. Over the 16 mismatch samples at tt the smallest step of either path is 0.49 or more of the
+mean step (worst sample 10), so the DAC is monotonic in every sample. The
+co-simulation bench (register in Icarus under ngspice, switch lines through bridges with
+200 ps edges) reads 1.03 uA a unit and 65.0 (I) and 65.0 (Q) uA at full scale at tt, nothing at zero
+code, and the right bit order and sign in both paths.
+
+A DAC that switches on overshoots by up to 70% and settles over several hundred nanoseconds,
+because its sinks leave deep triode and their channel charge kicks the gate filter. A
+register write must therefore be followed by about 1 us before the leakage is measured.
+
+At zero code the DAC adds the open switches' drains and a 2 fF stub to each common source. In
+20 sideband runs before and after the DAC (5 corners, 4 LOs, 8 ps step, `signoff sim` of the
+sideband bench on both trees) image rejection, LO leakage, output and power moved by 0.18 dB
+at most, and CIM3 by 0.25 dB at most (ss_hot, 1.8 GHz), always better. The `.noise` estimate
+at 20 MHz from the LO is unchanged at zero code and with both codes at 63 (N3, `.noise`
+estimate, [noise.rst](noise.rst) and [noise_trim.rst](noise_trim.rst)). At 1 MHz the mixer
+chain rises 0.3 to 0.4 dB at full code and the total is unchanged.
+
+### Search and hold
+
+The trim bench searches as a radio's calibration would, once for each of the 16 mismatch
+samples at tt (run S3, transistors). Each simulator run sets its codes from the start and
+reads the leakage in a window of whole LO periods with the baseband at its common mode. The
+leakage is given in dBc of the wanted sideband of a 10 ns window of a 100 MHz baseband, which
+reads 0.1 to 0.2 dB below the 20 MHz sideband deck. Leakage in dBc, codes as I, Q:
+
+| sample | 1.8 GHz before | after | codes | runs | 0.6 GHz before | after | codes | runs |
+|---|---|---|---|---|---|---|---|---|
+| 1 | -41.9 | -69.8 | 5, -12 | 6 | -42.0 | -73.5 | 1, -14 | 5 |
+| 2 | -45.8 | -67.4 | 8, 2 | 5 | -46.2 | -71.7 | 9, 1 | 5 |
+| 3 | -59.1 | -70.2 | 0, 1 | 6 | -60.2 | -69.4 | 1, 2 | 5 |
+| 4 | -43.0 | -77.0 | 0, 11 | 6 | -42.8 | -72.4 | 4, 12 | 5 |
+| 5 | -54.7 | -67.0 | 0, 3 | 5 | -55.0 | -72.4 | 1, 3 | 5 |
+| 6 | -41.4 | -72.2 | -10, -10 | 6 | -41.5 | -83.3 | -13, -9 | 5 |
+| 7 | -55.0 | -66.3 | -2, 0 | 6 | -54.5 | -79.1 | -3, 1 | 5 |
+| 8 | -52.3 | -77.5 | -4, 0 | 6 | -51.9 | -69.5 | -5, 1 | 5 |
+| 9 | -45.3 | -66.2 | -10, -1 | 4 | -45.3 | -76.1 | -10, 0 | 5 |
+| 10 | -42.2 | -68.4 | -11, 8 | 4 | -42.2 | -78.1 | -11, 10 | 5 |
+| 11 | -43.0 | -65.8 | 8, 10 | 4 | -43.0 | -68.5 | 10, 9 | 5 |
+| 12 | -49.0 | -66.1 | 2, -6 | 4 | -49.1 | -68.8 | 0, -7 | 5 |
+| 13 | -44.8 | -65.2 | 9, 2 | 5 | -44.3 | -69.6 | 12, 0 | 5 |
+| 14 | -46.6 | -80.7 | 5, -5 | 5 | -47.2 | -71.4 | 3, -7 | 5 |
+| 15 | -47.7 | -71.8 | -5, -4 | 5 | -47.3 | -72.6 | -7, -4 | 5 |
+| 16 | -41.4 | -69.4 | 12, 9 | 5 | -41.5 | -66.8 | 14, 7 | 5 |
+
+Untrimmed, the worst sample leaks -41.4 dBc. Trimmed, every sample is at -65.2 dBc or better at both LOs (worst: sample 13 at 1.8 GHz), against the -55 dBc limit and the -60 dBc aim. A search probes with three runs and stops at -65 dBc, and no search took more than 6 runs (limit 8). A sample costs 11 to 13 simulator runs in all.
+
+The codes found at 1.8 GHz and 27 C are then held at 0.6 GHz and at -40 and 85 C:
+
+| sample | held at 0.6 GHz | held at -40 C | held at 85 C |
+|---|---|---|---|
+| 1 | -51.8 | -60.2 | -62.7 |
+| 2 | -60.0 | -63.0 | -70.9 |
+| 3 | -65.9 | -69.3 | -70.7 |
+| 4 | -52.2 | -65.6 | -69.4 |
+| 5 | -61.9 | -63.2 | -60.5 |
+| 6 | -55.9 | -61.4 | -62.4 |
+| 7 | -61.0 | -64.3 | -67.3 |
+| 8 | -64.6 | -69.4 | -69.0 |
+| 9 | -63.9 | -66.2 | -59.4 |
+| 10 | -59.0 | -70.2 | -62.0 |
+| 11 | -61.0 | -68.5 | -59.2 |
+| 12 | -60.3 | -64.5 | -62.5 |
+| 13 | -54.7 | -58.1 | -77.1 |
+| 14 | -56.5 | -57.9 | -63.2 |
+| 15 | -59.4 | -59.9 | -70.1 |
+| 16 | -55.1 | -58.9 | -68.9 |
+| limit | -50 | -50 | -50 |
+
+The worst held figures are -51.8 dBc at 0.6 GHz (sample 1), -57.9 dBc at -40 C (sample 14) and -59.2 dBc at 85 C (sample 11), against the -50 dBc limit. Over the band the best codes move by a few steps, because the LO path's feedthrough and the buffers' phase differ between the two filters. At -40 C the sinks' gm and so their offset current rise, while the DAC follows vdd/R.
+
+### Register
+
+| address | name | bits | reset |
+|---|---|---|---|
+| 0x00 | TRIM_I | 6 sign (1 draws from com_n), 5:0 magnitude | 0 |
+| 0x01 | TRIM_Q | as TRIM_I | 0 |
+| other | none | writes ignored, reads return 0 | |
+
+A frame is 16 bits, most significant first: bit 15 read (1) or write (0), bits 14:8 the
+address, bits 7:0 the data (bit 7 of a write is ignored). For example, 0x0045 writes -5 into
+TRIM_I and 0x8100 reads TRIM_Q.
+
+| serial timing (SPI mode 0) | value |
+|---|---|
+| sclk period, signed off | 50 ns (20 MHz) |
+| sdi and csb | change 2 to 10 ns after a falling edge of sclk, sampled on the rising edge |
+| write | takes effect on the 16th rising edge; a frame cut short by csb writes nothing; bits after the 16th are ignored |
+| read | sdo holds data bit 7 from the 8th falling edge and bit 0 from the 15th, for the rising edges 9 to 16 |
+| sdo | low while csb is high and outside a read's data phase, valid 10 ns after a falling edge at most |
+| rst_n | asynchronous, active low, both codes to zero |
+
+The register has a self-checking Icarus testbench against a reference model (writes,
+read-back, frames cut short, back-to-back frames, codes at both ends, unknown addresses and
+2000 random frames) and a reset test that fails on any unknown output. The kit's stock
+OpenROAD flow takes it to a routed sky130hd block with slow (ss, 100 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) corners and a 5% derate (run S3):
+
+| figure | slow | fast | limit |
+|---|---|---|---|
+| worst setup and recovery slack (ns) | 7.82 | 9.20 | 0 or more |
+| worst hold and removal slack (ns) | 0.89 | 0.24 | 0 or more |
+| routing violations | 0 | | 0 |
+
+The testbench made 357885 checks with 0 failures and 0 unknown outputs after reset. Flow figures beyond slack: cell_count = 269, cell_area_um2 = 2531.18.
+
 ## Plots
 
 Made by `make plots` (`proquad/plots.py`) from the M1 and M2 tables and the sideband runs of
@@ -356,10 +495,12 @@ The drawn quadrature generator (`make layout-png`):
 
 | run | what | source | command |
 |---|---|---|---|
+| S3 | every row of the sign-off with the trim DACs at zero code, the trim DAC, trim search, co-simulation, register testbench and flow rows | transistors (schematic, extracted quadrature generator), the model in the model bench, Icarus and OpenROAD for the register | `.ci/run` on a clean clone of commit 195c10c (SIGNOFF OPEN, only the out-of-reach own row open, and SIGNOFF PASS for the quadrature generator), 64 minutes on this machine |
+| N3 | output noise floor at tt with both trim codes at 63 | `.noise` estimate of the transistors | `make noise-trim` (`python3 -m proquad.noise --table --code 63`), commit in [noise_trim.rst](noise_trim.rst) |
 | S2 | every row of the sign-off at the five corners, 16 mismatch samples at tt, the model bench at tt, the settling and turn-on benches, and the quadrature generator's own sign-off | transistors (schematic, extracted quadrature generator), and the model in the model bench | `make layout`, then `signoff run signoff/proquad.toml` (SIGNOFF OPEN, only the out-of-reach own row open) and `signoff run signoff/qgen.toml` (SIGNOFF PASS) on a clean clone of commit 44fb916 |
 | B1 | baseband common mode and amplitude at the five corners, 90 sideband runs | transistors | `make bb-range` (`python3 -m proquad.bb_range`), commit in [bb_range.rst](bb_range.rst) |
 | X1 | each bench at six crossings of the specification's ranges | transistors | `make crossings` (`python3 -m proquad.crossings`), commit in [crossings.rst](crossings.rst) |
-| N2 | output noise floor at tt | `.noise` estimate of the transistors | `make noise` (`python3 -m proquad.noise --table`), commit in [noise.rst](noise.rst) |
+| N2 | output noise floor at tt, remade with the trim DACs at zero code | `.noise` estimate of the transistors | `make noise` (`python3 -m proquad.noise --table`), commit in [noise.rst](noise.rst) |
 | L1 | LO drive range, 70 sideband runs | transistors | `make lo-range` (`python3 -m proquad.lo_range`), commit in [lo_range.rst](lo_range.rst) |
 | M1 | the model every 50 MHz at the five corners | model, fitted from transistor block benches | `make sweep` (`python3 -m proquad.sweep sweep --jobs 6`) on the working tree that was committed as 94c06a4, table rewritten with `--reuse` |
 | M2 | the model over 200 mismatch draws at tt | model, fitted from transistor block benches | `make montecarlo` at commit 94c06a4 with uncommitted changes outside the model, the 1.8 GHz half run by its own `signoff sim` line at six jobs, table written with `--reuse` |
