@@ -148,8 +148,9 @@ two budgets, and the figures below are those of the built DAC.
   the common source at 0.55 V) and 0.12 V at ff_cold (47 uA), which leaves its sink in
   saturation.
 - Tracking. The unit current follows vdd/R_poly, and the pair's Gm is 2/(R + 2/gm) with
-  R = 185 ohm and 2/gm = 71 ohm, so the DAC's step at the input is within 1.2% between
-  ss_hot and ss_cold. The sinks carry about 64% of the offset variance, and their offset
+  R = 185 ohm and 2/gm = 71 ohm, so the DAC's range at the input differs by 3.7% between
+  ss_hot and ss_cold (8.43 and 8.74 mV, run S3, schematic). The sinks carry about 64% of the
+  offset variance, and their offset
   current goes with their gm, which rises 1.24 times from 27 to -40 C (T4). A sample at
   -38 dBc trimmed at 27 C then holds near -53 to -55 dBc at -40 C, not the plan's -64 dBc.
 - Bits. Sign and magnitude rather than two's complement, so the register drives each

@@ -184,8 +184,8 @@ lies 90 degrees apart.
 | code | sign and 6-bit magnitude a path, -63 to +63, positive draws from `com_p` |
 | DAC | binary-weighted NMOS sinks of 1, 2, 4, 8, 16 and 32 units, each steered by two minimum NMOS switches to `com_p` or `com_n` |
 | unit | nfet_01v8 W = 1 um, L = 4.5 um, 1.03 uA at tt, on the DAC's own gate filter (42 kohm and 1 pF from `nmix`) |
-| range | 8.9 mV at the baseband input at tt (the pair's Gm is 6.9 mS), 6.5 mV (5 sigma) or more at every corner |
-| step | 0.14 mV at the baseband input at tt, so half a step in both paths leaves -69 dBc |
+| range | 9.22 mV at the baseband input at tt (the pair's Gm is 6.9 mS), 8.43 mV at worst (ss_hot), against 6.5 mV (5 sigma); run S3, schematic |
+| step | 0.148 mV at the baseband input at tt, so half a step in both paths leaves -69.1 dBc (-68.2 at ff_cold, by the model's relation); run S3, schematic |
 | zero code | all twelve switches open, no DAC current and no DAC noise |
 
 The DAC's unit current follows the mixer's vdd/R line, so its step at the baseband input
