@@ -1,5 +1,6 @@
 proquad bias testbench
 * Each bias line drives a block-side filter and four units held at 0.5 V.
+.include ../circuits/routes.spice
 
 .param units=4
 .param drain_v=0.5
@@ -19,6 +20,7 @@ ven en_gen 0 {vdd}
 ren en_gen en 1k
 
 xdut vdd 0 ibias band en nbias ngm nswing nmix sel_lo sel_hi vcm qbias pwrdn bias
+xdut_routes 0 nbias ngm nswing nmix sel_lo sel_hi pwrdn route_bias
 
 * block-side line filters and measuring units
 xfnb nbias gate_nb 0 sky130_fd_pr__res_high_po w=0.35 l=20

@@ -1,6 +1,7 @@
 proquad bias loop stability testbench
 * Return ratio of the two vdd/R loops from an AC current injected into each reference tap.
 * The sensed resistor node follows the tap as H = T/(1 + T), so T = H/(1 - H).
+.include ../circuits/routes.spice
 
 vdd vdd 0 {vdd}
 vbench bench 0 {vdd}
@@ -13,6 +14,7 @@ ven en_gen 0 {vdd}
 ren en_gen en 1k
 
 xdut vdd 0 ibias band en nbias ngm nswing nmix sel_lo sel_hi vcm qbias pwrdn bias
+xdut_routes 0 nbias ngm nswing nmix sel_lo sel_hi pwrdn route_bias
 
 * line loads as the blocks present them
 xfsw nswing gate_sw 0 sky130_fd_pr__res_high_po w=0.35 l=20

@@ -3,6 +3,7 @@ proquad bias start-up testbench
 * supply. The first one's supply is also swept in DC. The bench current rises with each
 * supply ramp. A third block at the corner's supply goes through an en cycle: on, off from
 * 10 us and on again from 20 us, with the bench current applied throughout.
+.include ../circuits/routes.spice
 
 .param drain_v=0.5
 .param units=4
@@ -16,6 +17,7 @@ rbfast vdd_fast ibias_fast 1meg
 vbfast band_fast 0 0
 renfast vdd_fast en_fast 1k
 xfast vdd_fast 0 ibias_fast band_fast en_fast nbias_f ngm_f nswing_f nmix_f sel_lo_f sel_hi_f vcm_f qbias_f pwrdn_f bias
+xfast_routes 0 nbias_f ngm_f nswing_f nmix_f sel_lo_f sel_hi_f pwrdn_f route_bias
 
 * 1 ms ramp
 vslow vdd_slow 0 dc {vdd} pwl(0 0 1m {vdd})
@@ -24,6 +26,7 @@ rbslow vdd_slow ibias_slow 1meg
 vbslow band_slow 0 0
 renslow vdd_slow en_slow 1k
 xslow vdd_slow 0 ibias_slow band_slow en_slow nbias_s ngm_s nswing_s nmix_s sel_lo_s sel_hi_s vcm_s qbias_s pwrdn_s bias
+xslow_routes 0 nbias_s ngm_s nswing_s nmix_s sel_lo_s sel_hi_s pwrdn_s route_bias
 
 * en cycle, the bench current from its own source
 vcycle vdd_cycle 0 {vdd}
@@ -34,6 +37,7 @@ vbandcycle band_cycle 0 0
 vencycle en_cycle_gen 0 pwl(0 {vdd} 10u {vdd} 10.001u 0 20u 0 20.001u {vdd})
 rencycle en_cycle_gen en_cycle 1k
 xcycle vdd_cycle 0 ibias_cycle band_cycle en_cycle nbias_c ngm_c nswing_c nmix_c sel_lo_c sel_hi_c vcm_c qbias_c pwrdn_c bias
+xcycle_routes 0 nbias_c ngm_c nswing_c nmix_c sel_lo_c sel_hi_c pwrdn_c route_bias
 
 * block-side filters and measuring units
 vdrain drain 0 {drain_v}

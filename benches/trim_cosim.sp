@@ -14,6 +14,7 @@ ribias vdd ibias 1meg
 vband band 0 0
 ven en 0 {vdd}
 xbias vdd 0 ibias band en nbias ngm nswing nmix sel_lo sel_hi vcm qbias pwrdn bias
+xbias_routes 0 nbias ngm nswing nmix sel_lo sel_hi pwrdn route_bias
 
 * pins into the register, {rst_n csb sdi sclk} as the wrapper's pins[3:0]
 * One threshold, because an unknown band between two turns each edge into two for the RTL.

@@ -89,6 +89,8 @@ xmixi 0 lo lo bb_ip bb_in if_p if_n nmix qbias
 xmixq 0 lo lo bb_qp bb_qn if_p if_n nmix qbias
 + trim_qp0 trim_qp1 trim_qp2 trim_qp3 trim_qp4 trim_qp5 trim_qn0 trim_qn1 trim_qn2 trim_qn3 trim_qn4 trim_qn5 mixer
 xout vdd 0 if_p if_n out_p out_n nbias pwrdn out_buffer
+xrif 0 if_p if_n route_if
+xrbias 0 nbias ngm nswing nmix sel_lo sel_hi pwrdn route_bias
 
 * PA driver input
 rload out_p out_n 100

@@ -118,12 +118,4 @@ xip1 sel_lo band vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xin2 sel_hi sel_lo vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; drives only gate resistors
 xip2 sel_hi sel_lo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 2x for equal edges
 
-* estimated wire loads
-cwnb nbias vss 100f  ; estimated wire load, bias line across the macro
-cwgm ngm vss 100f    ; estimated wire load, to both LO buffers
-cwsw nswing vss 100f ; estimated wire load, to both LO buffers
-cwmx nmix vss 100f   ; estimated wire load, to both mixers
-cwsl sel_lo vss 30f  ; estimated wire load, to the low band switches
-cwsh sel_hi vss 30f  ; estimated wire load, to the high band switches
-cwpd pwrdn vss 150f     ; estimated wire load, to every divider header
 .ends bias

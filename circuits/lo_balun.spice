@@ -70,8 +70,6 @@ xcfilt nbias_filt vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF
 
 * estimated wire load
 cwire_lo_in lo_in vss 30f
-cwire_lo_p lo_p vss 30f
-cwire_lo_n lo_n vss 30f
 cwire_out1_p out1_p vss 20f
 cwire_out1_n out1_n vss 20f
 cwire_src1_p src1_p vss 20f

@@ -158,8 +158,6 @@ xcn6p x5p out_p sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 ; 30 fF, twice the 15 f
 xcn6n x5n out_n sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 ; 30 fF
 
 * estimated wire load
-cwip in_p vss 5f
-cwin in_n vss 5f
 cw1p x1p vss 8f
 cw1n x1n vss 8f
 cw2p x2p vss 8f
@@ -170,7 +168,5 @@ cw4p x4p vss 10f
 cw4n x4n vss 10f
 cw5p x5p vss 15f
 cw5n x5n vss 15f
-cw6p out_p vss 30f
-cw6n out_n vss 30f
 
 .ends lo_buffer

@@ -42,8 +42,6 @@ cwsp src_p vss 15f      ; estimated wire load, degeneration strap
 cwsn src_n vss 15f      ; estimated wire load, degeneration strap
 cwgp gate_p vss 10f     ; estimated wire load, quad gate route
 cwgn gate_n vss 10f     ; estimated wire load, quad gate route
-cwip if_p vss 20f       ; estimated wire load, quad drains to the shared load
-cwin if_n vss 20f       ; estimated wire load, quad drains to the shared load
 
 * offset trim DAC at the quad common sources, where the pair's offset current acts
 xdac vss nmix com_p com_n trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_p5 trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 trim_n5 trim_dac
