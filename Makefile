@@ -72,10 +72,14 @@ layout:
 	rm -f build/gds/qgen.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/qgen.tcl </dev/null >/dev/null
 	test -s build/gds/qgen.gds
+	rm -f build/gds/mixer.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mixer.tcl </dev/null >/dev/null
+	test -s build/gds/mixer.gds
 
 # $PYTHON_EXE is the interpreter with KLayout's module
 layout-png: layout
 	$(PYTHON_EXE) layout/qgen_png.py
+	$(PYTHON_EXE) layout/mixer_png.py
 
 signoff: layout
 	signoff run $(CONFIG)

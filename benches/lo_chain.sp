@@ -1,6 +1,7 @@
 proquad LO chain testbench
 * Whole modulator with the baseband at its common mode, so the buffers drive the real
 * quad gates. 30 ns settling, then a 20 ns record of whole LO periods.
+.option klu
 .include ../circuits/proquad.spice
 .include lo_harmonic.inc
 
@@ -22,7 +23,8 @@ proquad LO chain testbench
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 50n 30n 4p
+* An 8 ps step moved no LO chain row by more than 0.02 dB against 4 ps (design notes).
+tran 2p 50n 30n 8p
 * reference currents at the start of the record
 meas tran ref_gm_a find @m.xdut.xbias.xgm1.msky130_fd_pr__nfet_01v8[id] at=30.1n
 meas tran ref_swing_a find @m.xdut.xbias.xsws.msky130_fd_pr__pfet_01v8[id] at=30.1n

@@ -3,7 +3,13 @@ proquad mixer testbench
 * driven at the weakest level the filter delivers, Q at 0.67 dB above I, so the quad gates
 * see the LO that the chain delivers at this corner and its compression shows as I/Q balance.
 * 30 ns settling, then one 50 ns record.
+.option klu
 .include ../circuits/proquad.spice
+* The other blocks' schematics, for a configuration that lists the mixer alone. Where a block
+* is a listed cell, signoff drops this copy for its own.
+.include ../circuits/bias.spice
+.include ../circuits/lo_buffer.spice
+.include ../circuits/out_buffer.spice
 
 .param flo=1.8e9
 .param fbb=20e6

@@ -2,6 +2,7 @@ proquad quadrature generator testbench
 * Whole modulator with the drawn qgen, baseband held at its common mode, so the generator
 * sees the balun's drive and both LO buffers' inputs. The other blocks are their schematics.
 * 30 ns settling, then a 20 ns record of whole LO periods.
+.option klu
 .include ../circuits/bias.spice
 .include ../circuits/lo_balun.spice
 .include ../circuits/lo_buffer.spice

@@ -3,6 +3,7 @@ proquad settling testbench
 * after that, compared tone by tone by the post measurement. The time step is up to 8 ps,
 * twice the sideband deck's, because both records share it and their difference moved by
 * under 0.2 dB against 4 ps.
+.option klu
 .include ../circuits/proquad.spice
 .include lo_harmonic.inc
 

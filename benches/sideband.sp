@@ -1,5 +1,6 @@
 proquad sideband testbench
 * Whole modulator, coherent transient: 30 ns settling, then one 50 ns record.
+.option klu
 .include ../circuits/proquad.spice
 .include lo_harmonic.inc
 

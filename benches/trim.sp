@@ -3,6 +3,7 @@ proquad trim leakage testbench
 * leakage, while the DAC codes step through the schedule of trim_drive.inc. The baseband may
 * start at bb_start for a record of the wanted sideband. proquad/trim_bench.py sets the
 * schedule and the start, and moves the stop time to its last window.
+.option klu
 .include ../circuits/proquad.spice
 .include lo_harmonic.inc
 

@@ -3,6 +3,7 @@ proquad trim DAC testbench
 * 50 ohm. A DC sweep of each path's code reads the DAC current as the differential voltage of
 * the quad common sources, and a 1 mV baseband step gives the same for an input offset, so
 * the post script refers every code to the baseband input.
+.option klu
 .include ../circuits/proquad.spice
 
 .param bb_cm=1.13

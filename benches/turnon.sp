@@ -2,6 +2,7 @@ proquad power-down and turn-on testbench
 * LO and baseband run from the start with en low. The supply current is averaged once the
 * power-down has settled, then en rises and the output is recorded until it has settled.
 * A 20 ps step gave the same turn-on times as 10 ps (ss_cold and ff_hot, 1.8 GHz).
+.option klu
 .include ../circuits/proquad.spice
 .include lo_harmonic.inc
 

@@ -35,13 +35,7 @@ xq2 if_n gate_n com_p vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 
 xq3 if_p gate_n com_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matched
 xq4 if_n gate_p com_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matched
 
-* estimated wire loads
-cwcp com_p vss 20f      ; estimated wire load, pair drain to quad
-cwcn com_n vss 20f      ; estimated wire load, pair drain to quad
-cwsp src_p vss 15f      ; estimated wire load, degeneration strap
-cwsn src_n vss 15f      ; estimated wire load, degeneration strap
-cwgp gate_p vss 10f     ; estimated wire load, quad gate route
-cwgn gate_n vss 10f     ; estimated wire load, quad gate route
+* Wire loads inside the cell come from the layout's extraction (layout/mixer.tcl).
 
 * offset trim DAC at the quad common sources, where the pair's offset current acts
 xdac vss nmix com_p com_n trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_p5 trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 trim_n5 trim_dac

@@ -35,8 +35,5 @@ xn4 out_n n4 s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0
 xp5 out_p p5 s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42  ; minimum, 47 uA at ff_cold drops 0.12 V
 xn5 out_n n5 s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42  ; matched
 
-* estimated wire loads
-cwop out_p vss 2f       ; estimated wire load, stub from the switch drains to the common-source strap
-cwon out_n vss 2f       ; estimated wire load, stub from the switch drains to the common-source strap
-cwg gate vss 10f        ; estimated wire load, gate line along the sinks
+* The DAC is drawn inside the mixer cell, whose extraction gives its wire loads.
 .ends trim_dac
