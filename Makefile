@@ -67,7 +67,8 @@ montecarlo: layout
 plots: layout-png
 	$(PYTHON) -m proquad.plots
 
-# A Tcl error leaves Magic at its prompt, so stdin is closed and the GDS checked.
+# A Tcl error leaves Magic at its prompt, so stdin is closed and the GDS checked. The mixer's
+# extraction, its parallel fingers merged, is the netlist that the sign-off simulates.
 layout:
 	rm -f build/gds/qgen.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/qgen.tcl </dev/null >/dev/null
@@ -75,6 +76,8 @@ layout:
 	rm -f build/gds/mixer.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mixer.tcl </dev/null >/dev/null
 	test -s build/gds/mixer.gds
+	signoff extract -D mixer_netlist= signoff/mixer.toml mixer >/dev/null
+	$(PYTHON) -m proquad.extracted build/extracted/mixer.spice build/merged/mixer.spice
 
 # $PYTHON_EXE is the interpreter with KLayout's module
 layout-png: layout

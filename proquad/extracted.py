@@ -10,8 +10,20 @@ MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 AREAS = ("ad", "as", "pd", "ps")
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)$", re.I)
+
+
 class NetlistError(Exception):
     """The extracted netlist cannot be read."""
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (Magic writes 1.27318k)."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
 def parse_parameters(fields, number):
@@ -76,7 +88,7 @@ def merge(text):
         if "m" in parameters or "mult" in parameters or "nf" in parameters:
             raise NetlistError(f"line {number}: transistor already multiplied: {line!r}")
         try:
-            areas = {name: float(parameters[name]) for name in AREAS}
+            areas = {name: spice_number(parameters[name]) for name in AREAS}
         except ValueError as error:
             raise NetlistError(f"line {number}: {error}") from error
         if source < drain:

@@ -51,3 +51,12 @@ def test_missing_file_and_no_subcircuit_fail(tmp_path):
     assert extracted.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
     with pytest.raises(extracted.NetlistError):
         extracted.merge("X0 a g b vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1\n")
+
+
+def test_scale_suffixes():
+    assert extracted.spice_number("1.27318k") == pytest.approx(1273.18)
+    assert extracted.spice_number("0.58") == 0.58
+    assert extracted.spice_number("2meg") == 2e6
+    assert extracted.spice_number("3f") == pytest.approx(3e-15)
+    with pytest.raises(ValueError):
+        extracted.spice_number("1.2x")
