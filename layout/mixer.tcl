@@ -75,6 +75,12 @@ proc ring_tie {x y} {
     centred metal1 $x $y 0.32 0.32
 }
 
+# metal3 over a metal2 bus, joined by one via2 row along its whole length
+proc strap {x1 x2 y h} {
+    rect via2 $x1 [expr {$y - $h / 2.0}] $x2 [expr {$y + $h / 2.0}]
+    rect metal3 [expr {$x1 - 0.06}] [expr {$y - $h / 2.0 - 0.06}] [expr {$x2 + 0.06}] [expr {$y + $h / 2.0 + 0.06}]
+}
+
 proc device {name params {check 1}} {
     set merged [dict merge [sky130::${name}_defaults] $params]
     if {$check} { set merged [sky130::${name}_check $merged] }
@@ -211,9 +217,13 @@ set top_edge [expr {$quad_mid + $coupling_side / 2.0 + 0.93 + 1.5}]
 set rail_y -6.5
 
 # trunk positions
-set com_x 3.8
+set com_x 3.9
+set com_width 3.4
+set quad_tap_x 3.65
+set quad_tap 2.78
 set if_x 1.0
 set src_x 12.0
+set src_width 3.0
 set gate_join_x [expr {[ring_x $quad_fingers $quad_l] + 0.5}]
 set bb_x [expr {$pair_half + 0.8}]
 set sink_gate_x [expr {-($sink_ring + 1.4)}]
@@ -244,6 +254,9 @@ for {set row 0} {$row < $sink_rows} {incr row} {
     foreach net {src_p vss src_n} {
         set yb [expr {$y + [dict get $sink_bus $net]}]
         rect metal2 [expr {-$sink_ring}] [expr {$yb - 0.4}] $sink_ring [expr {$yb + 0.4}]
+        if {$net ne "vss"} {
+            strap [expr {-$sink_ring + 0.2}] [expr {$sink_ring - 0.2}] $yb 0.68
+        }
     }
 
     # dummies tied to the ring
@@ -269,10 +282,11 @@ for {set row 0} {$row < $sink_rows} {incr row} {
 }
 
 # sink trunks
-foreach {net x w} [list src_p -$src_x 1.6 src_n $src_x 1.6 vss 0.0 2.6] {
-    for {set row 0} {$row < $sink_rows} {incr row} {
-        set y [expr {$sink_y0 + $row * $sink_pitch + [dict get $sink_bus $net]}]
-        stack $x $y $w 0.72 metal2 metal4
+for {set row 0} {$row < $sink_rows} {incr row} {
+    set y [expr {$sink_y0 + $row * $sink_pitch}]
+    stack 0.0 $y 2.6 0.72 metal2 metal4
+    foreach net {src_p src_n} x [list -$src_x $src_x] {
+        stack $x [expr {$y + [dict get $sink_bus $net]}] [expr {$src_width - 0.12}] 0.72 metal3 metal4
     }
 }
 rect metal4 -1.5 [expr {$rail_y - 1.0}] 1.5 [expr {$sink_y0 + ($sink_rows - 1) * $sink_pitch + 0.4}]
@@ -356,14 +370,24 @@ foreach half {p n} side {-1 1} {
 }
 
 # source and common-node trunks
+# Metal3 straps along these buses would add about 15 fF to each common node, so the taps
+# run along the buses in metal4 instead, as far as the neighbouring trunks allow. The
+# source taps sit 0.04 um towards the row centre to keep 0.3 um from the gate contact pads.
+set com_outer [expr {$src_x - $src_width / 2.0 - 0.4}]
+set com_inner [expr {$com_x - $com_width / 2.0 - 0.4}]
+set com_tap [expr {$com_outer + $com_inner - 0.12}]
+set com_tap_x [expr {($com_outer - $com_inner) / 2.0}]
+set src_tap [expr {2 * ($src_x - $com_x - $com_width / 2.0 - 0.4) - 0.12}]
 foreach row {0 1} y [list $pair_y0 $pair_y1] {
     set buses [set pair_bus$row]
-    foreach {net x w h} [list src_p -$src_x 2.0 0.6 src_n $src_x 2.0 0.6 com_p -$com_x 2.2 0.72 com_n $com_x 2.2 0.72] {
-        stack $x [expr {$y + [dict get $buses $net]}] $w $h metal2 metal4
+    foreach {net x w} [list src_p -$src_x $src_tap src_n $src_x $src_tap com_p -$com_tap_x $com_tap com_n $com_tap_x $com_tap] {
+        set offset [dict get $buses $net]
+        if {[string match src_* $net]} { set offset [expr {$offset - ($offset > 0 ? 0.04 : -0.04)}] }
+        stack $x [expr {$y + $offset}] $w 0.72 metal2 metal4
     }
 }
 foreach x [list -$src_x $src_x] {
-    rect metal4 [expr {$x - 1.0}] [expr {$sink_y0 - 1.6}] [expr {$x + 1.0}] [expr {$pair_y1 + 2.4}]
+    rect metal4 [expr {$x - $src_width / 2.0}] [expr {$sink_y0 - 1.6}] [expr {$x + $src_width / 2.0}] [expr {$pair_y1 + 2.4}]
 }
 
 # ---------------------------------------------------------------- quad
@@ -387,12 +411,18 @@ foreach row {a b} y [list $quad_a $quad_b] {
         set yb [expr {$y + $offset}]
         set x1 -$quad_edge
         set x2 $quad_edge
-        if {$net eq "com_p"} { set x1 [expr {-$com_x - 1.4}] }
-        if {$net eq "com_n"} { set x2 [expr {$com_x + 1.4}] }
+        if {$net eq "com_p"} { set x1 [expr {-$com_x - 1.3}] }
+        if {$net eq "com_n"} { set x2 [expr {$com_x + 1.3}] }
         rect metal2 $x1 [expr {$yb - 0.475}] $x2 [expr {$yb + 0.475}]
+        if {[string match com_* $net]} {
+            strap [expr {$x1 + 0.2}] [expr {$x2 - 0.2}] $yb 0.72
+        }
     }
-    foreach {net x w} [list com_p -$com_x 2.2 com_n $com_x 2.2 if_p -$if_x 1.2 if_n $if_x 1.2] {
-        stack $x [expr {$y + [dict get $quad_bus($row) $net]}] $w 0.72 metal2 metal4
+    # Metal3 keeps 1.2 um from the couplers' bottom plates here (capm.2b), so the
+    # common-node taps lean inwards, 0.4 um from the IF trunks (met4.5b).
+    foreach {net x w layer} [list com_p -$quad_tap_x $quad_tap metal3 com_n $quad_tap_x $quad_tap metal3 \
+            if_p -$if_x 1.2 metal2 if_n $if_x 1.2 metal2] {
+        stack $x [expr {$y + [dict get $quad_bus($row) $net]}] $w 0.72 $layer metal4
     }
 
     # gate bars: bottom contacts are the even fingers, top ones the odd
@@ -416,7 +446,7 @@ foreach net {gate_p gate_n} side {-1 1} {
 
 # common-node trunks from the pair array to the quad
 foreach x [list -$com_x $com_x] {
-    rect metal4 [expr {$x - 1.3}] [expr {$pair_y0 - 1.2}] [expr {$x + 1.3}] [expr {$quad_a + 2.4}]
+    rect metal4 [expr {$x - $com_width / 2.0}] [expr {$pair_y0 - 1.2}] [expr {$x + $com_width / 2.0}] [expr {$quad_a + 2.4}]
 }
 
 # IF trunks on the axis, out to the top edge
