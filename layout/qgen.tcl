@@ -86,11 +86,15 @@ proc channel_height {channel} {
 
 # Vertical wire from a device to its track: m1 lands with via1, m3 with via2.
 # part names the stretch of a shared track row that a band owns.
+# The wire runs on to the far side of the channel, so every track of the channel is
+# crossed by every drop and no phase picks up more shield crossings than another.
 proc drop {layer x y channel row {part all}} {
-    global shared_rows
+    global shared_rows channel_tracks
     if {$row in $shared_rows} { set part all }
     set target [track_y $channel $row]
-    rect $layer [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$target + ($target > $y ? 0.2 : -0.2)}]
+    set rows [dict get $channel_tracks $channel]
+    set far [track_y $channel [lindex $rows [expr {$target > $y ? "end" : 0}]]]
+    rect $layer [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$far + ($far > $y ? 0.2 : -0.2)}]
     via [expr {$layer eq "metal1" ? "via1" : "via2"}] $x $target
     reach $channel $row $part $x
 }
@@ -123,14 +127,14 @@ proc resistor_head {length} { return [expr {($length - 0.16) / 2.0}] }
 proc resistor_pad_y {length} { return [expr {[resistor_head $length] + 1.0775}] }
 
 # Resistor array with a dummy at each end. segments is a list of {bottom_row top_row}
-# pairs, and the dummies tie both ends to the guard ring.
+# pairs or the word dummy, and the dummies tie both ends to the guard ring.
 proc resistor_array {x y pitch length segments below above part} {
     set count [expr {[llength $segments] + 2}]
     set pad [resistor_pad_y $length]
     set ring [expr {[resistor_head $length] + 2.725}]
     for {set i 0} {$i < $count} {incr i} {
         set xi [expr {$x + ($i - ($count - 1) / 2.0) * $pitch}]
-        if {$i == 0 || $i == $count - 1} {
+        if {$i == 0 || $i == $count - 1 || [lindex $segments [expr {$i - 1}]] eq "dummy"} {
             foreach side {1 -1} {
                 rect metal1 [expr {$xi - 0.2}] [expr {$y + $side * $pad}] [expr {$xi + 0.2}] [expr {$y + $side * $ring}]
                 via mcon $xi [expr {$y + $side * $ring}]
@@ -241,7 +245,7 @@ set track_span [dict create]
 
 set cell(gate_res) [device sky130_fd_pr__res_high_po_0p35 [list l $gate_length nx 1 guard 1]]
 set cell(bias_res) [device sky130_fd_pr__res_high_po_0p35 [list l $bias_length nx 1 guard 1]]
-set cell(output_res) [device sky130_fd_pr__res_high_po_0p35 [list l $bias_length nx 6 guard 1]]
+set cell(output_res) [device sky130_fd_pr__res_high_po_0p35 [list l $bias_length nx 9 guard 1]]
 set cell(input_fet) [device sky130_fd_pr__nfet_01v8 {w 5 l 0.15 nf 10 guard 1}]
 set cell(output_fet) [device sky130_fd_pr__nfet_01v8 {w 5 l 0.15 nf 4 guard 1}]
 # MIMs skip cap_check, which clamps the sides without an error
@@ -249,7 +253,7 @@ set cell(coupling) [device sky130_fd_pr__cap_mim_m3_1 [list w $coupling_side l $
 set cell(bypass) [device sky130_fd_pr__cap_mim_m3_1 [list w $bypass_side l $bypass_side] 0]
 dict for {band sizes} $band_sizes {
     dict with sizes {
-        set cell($band,filter_res) [device sky130_fd_pr__res_high_po_1p41 [list l $rseg nx 10 guard 1]]
+        set cell($band,filter_res) [device sky130_fd_pr__res_high_po_1p41 [list l $rseg nx 17 guard 1]]
         set cell($band,stage1) [device sky130_fd_pr__cap_mim_m3_1 [list w $side1 l $side1] 0]
         set cell($band,stage2) [device sky130_fd_pr__cap_mim_m3_1 [list w $side2 l $side2] 0]
     }
@@ -288,15 +292,21 @@ proc row_centre {row} {
     return [expr {[dict get $row_base $row] + [dict get $row_height $row] / 2.0}]
 }
 
-# phase order of the common-centroid rows: 0 1 2 3 3 2 1 0
-set centroid {0 1 2 3 3 2 1 0}
+# phase order of the filter rows, dummies as -
+# Both rows follow the phase ring and are cut where two units of one phase meet, so each
+# phase has the phase before it on one side and the one after it on the other. A mirrored
+# order (0 1 2 3 3 2 1 0) never puts 270 beside 0 and costs about 0.37 degree of I/Q
+# phase error. The resistor rows are cut at phase 0 and the capacitor rows at phase 1, so
+# the extra ground capacitance of the row ends falls on I and Q alike.
+set resistor_order {0 - 1 - 1 - 2 - 2 - 3 - 3 - 0}
+set capacitor_order {1 2 2 3 3 0 0 1}
 set stage1_input {a0 vcm a180 vcm}
 set stage1_cap_top {vcm a0 vcm a180}
 set phase_b {b0 b90 b180 b270}
 set phase_c {c0 c90 c180 c270}
 set phase_out {li_p lq_p li_n lq_n}
 set filter_pitch 1.89
-set filter_array_half [expr {4.5 * $filter_pitch + 1.185 + 0.17}]
+set filter_array_half [expr {([llength $resistor_order] + 1) / 2.0 * $filter_pitch + 1.185 + 0.17}]
 
 set band_x [expr {[dict get $trunk_x vss] + $band_gap}]
 
@@ -334,8 +344,10 @@ dict for {band sizes} $band_sizes {
         set y [row_centre $row]
         set x [expr {$band_x + $filter_array_half}]
         set segments {}
-        foreach phase $centroid {
-            if {$stage == 1} {
+        foreach phase $resistor_order {
+            if {$phase eq "-"} {
+                lappend segments dummy
+            } elseif {$stage == 1} {
                 lappend segments [list [lindex $stage1_input $phase] [lindex $phase_b $phase]]
             } else {
                 lappend segments [list [lindex $phase_b $phase] [lindex $phase_c $phase]]
@@ -347,7 +359,7 @@ dict for {band sizes} $band_sizes {
         resistor_array $x $y $filter_pitch $rseg $segments $below $above $band
 
         set x [expr {$band_x + 2 * $filter_array_half + 3.0 + ($side + 1.86) / 2.0}]
-        foreach phase $centroid index {1 2 3 4 5 6 7 8} {
+        foreach phase $capacitor_order index {1 2 3 4 5 6 7 8} {
             if {$stage == 1} {
                 set top [lindex $stage1_cap_top $phase]
                 set bottom [lindex $phase_b $phase]
@@ -374,12 +386,16 @@ dict for {band sizes} $band_sizes {
     set band_x [expr {$right + $band_gap}]
 }
 
-# output bias resistors, with a dummy at each end that also ties the substrate to vss
+# output bias resistors between dummies
+# Four outputs cannot follow the ring in one row, so a vss drop from every dummy screens
+# each output drop from the next. The first one also ties the substrate to vss.
 set x [expr {$band_x + 3.0}]
 set y [row_centre r5]
 place $cell(output_res) xro $x $y
-resistor_array $x $y 0.83 $bias_length {{vcm li_p} {vcm lq_p} {vcm li_n} {vcm lq_n}} c4 c5 all
-drop metal1 [expr {$x - 2.5 * 0.83}] [expr {$y + [resistor_pad_y $bias_length]}] c5 vss
+resistor_array $x $y 0.83 $bias_length {{vcm li_p} dummy {vcm lq_p} dummy {vcm li_n} dummy {vcm lq_n}} c4 c5 all
+foreach slot {-4 -2 0 2 4} {
+    drop metal1 [expr {$x + $slot * 0.83}] [expr {$y + [resistor_pad_y $bias_length]}] c5 vss
+}
 set right_edge [expr {$x + 5.0}]
 
 # common-mode bypass

@@ -318,7 +318,7 @@ The LO buffer has six stages, not the plan's three, because the chain delivers 0
 reaches 0.10 to 0.16 V at the filter input, not 0.5 V). Stages 1 to 4 are linear gain, every
 stage but the last is AC-coupled to its own gate bias, and stages 5 and 6 limit. The
 quadrature generator is drawn by `layout/qgen.tcl` from the kit's device generators
-(`make layout`, 60,473 um2); `doc/qgen_layout.png` is made from it by `make layout-png`.
+(`make layout`, 65,340 um2); `doc/qgen_layout.png` is made from it by `make layout-png`.
 
 ![quadrature generator layout](doc/qgen_layout.png)
 
