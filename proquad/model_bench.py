@@ -56,7 +56,7 @@ def shifted(line, shift):
 
 def compose(deck, header, netlist, overrides, settle=None, largest=None):
     """A bench deck with the corner's header and cells in place of the project's top level,
-    its other includes made absolute, the given parameters set last and, with settle, its
+    its copies of block schematics dropped for the cells, its other includes made absolute, the given parameters set last and, with settle, its
     record and measures taken later and its largest step set to largest where given."""
     lines = []
     shift = None
@@ -69,6 +69,8 @@ def compose(deck, header, netlist, overrides, settle=None, largest=None):
             lines.append(shifted(line, shift))
         elif match and match.group(1).endswith("circuits/proquad.spice"):
             lines += [f".include {header}", f".include {netlist}", f".include {TOP}"]
+        elif match and (BENCHES / match.group(1)).resolve().parent == TOP.parent:
+            continue
         elif match:
             lines.append(f".include {(BENCHES / match.group(1)).resolve()}")
         elif line.strip().lower() == ".end":

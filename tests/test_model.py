@@ -207,6 +207,8 @@ def test_compose_puts_the_corner_in_place_of_the_top_level():
     lines = deck.splitlines()
     assert lines.index(".include /run/header.spice") < lines.index(".include /run/cells.spice")
     assert not any("../circuits" in line for line in lines)
+    assert not any(line.endswith(("bias.spice", "lo_buffer.spice", "out_buffer.spice")) for line in lines)
+    assert sum(line.endswith("circuits/proquad.spice") for line in lines) == 1
     assert lines[-3:] == [".param flo=6e8", ".param bb_q=-1", ".end"]
 
 
