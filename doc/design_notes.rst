@@ -396,6 +396,16 @@ Benches
   and the offset decays for about 20 ns into the record. Every LO source starts at its mean
   (the Q sources of the mixer bench start three quarters of a period late).
 
+- Before the drawn mixers added their work, CI's work was cut where no row moved (D9).
+  Every transient bench but the noise deck now solves with KLU. On the sideband deck at tt
+  and 1.8 GHz it gave the same figures to the last printed digit as the default solver in
+  93 s against 106 s, and the mixer and LO chain benches at tt matched S3 to the last
+  digit. The LO chain deck went from a 4 to an 8 ps step: over its 20 runs (5 corners,
+  4 LOs) no row moved by more than 0.015 dB (``lo_h3``, ss_hot, 1.05 GHz), 0.0042 degree
+  (``lo_skew``) or 1 mV. The mixer bench stays at 4 ps, because at 8 ps its CIM3 moved
+  0.096 dB at ff_cold and 1.8 GHz and its LO leakage, which the drawn mixer's own row
+  judges, moved up to 0.35 dB at -70 dBc.
+
 Bias
 ----
 
