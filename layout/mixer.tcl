@@ -392,14 +392,18 @@ foreach x [list -$src_x $src_x] {
 
 # ---------------------------------------------------------------- quad
 
-# Two rows of one fingered device each. Along a row the strips run com_p if_p com_n
-# if_n, so the even fingers (bottom contacts) belong to gate_p in row A and the odd
-# ones in row B, the mirror of A. Each quad device then has its centroid on the
-# cell's centre, and gate_p's bars meet in the gap between the rows.
+# Two rows of one fingered device each, row B being row A turned through 180 degrees
+# with com_p and com_n exchanged, and gate_p and gate_n. The even fingers (bottom
+# contacts) are gate_p in both rows. Row A ends on com_p strips and row B on com_n
+# ones, so the larger end diffusions fall one to each common source and one to each
+# quad device. Every coupling that com_p and gate_p see in the quad, com_n and gate_n
+# see at the turned place. The devices' centroids sit half a finger pitch off the
+# centre, the gate_p pair to one side, and that offset cancels between the two
+# common sources.
 set quad_strips(a) {com_p if_p com_n if_n}
-set quad_strips(b) {com_p if_n com_n if_p}
+set quad_strips(b) {com_n if_n com_p if_p}
 set quad_bus(a) {com_p -1.85 if_p -0.625 if_n 0.625 com_n 1.85}
-set quad_bus(b) {com_p 1.85 if_n 0.625 if_p -0.625 com_n -1.85}
+set quad_bus(b) {com_p -1.85 if_n -0.625 if_p 0.625 com_n 1.85}
 set quad_edge [expr {[strip_x $quad_fingers $quad_l $quad_fingers] + 0.2}]
 foreach row {a b} y [list $quad_a $quad_b] {
     place $cell(quad) xq_$row 0 $y
@@ -427,7 +431,7 @@ foreach row {a b} y [list $quad_a $quad_b] {
 
     # gate bars: bottom contacts are the even fingers, top ones the odd
     foreach side {-1 1} first {0 1} {
-        set net [expr {($side < 0) == ($row eq "a") ? "gate_p" : "gate_n"}]
+        set net [expr {$side < 0 ? "gate_p" : "gate_n"}]
         set last [expr {$quad_fingers - 2 + $first}]
         if {$net eq "gate_p"} {
             set yb [gate_bar 0 $y $quad_fingers $quad_l $quad_w $side $first $last [expr {-$gate_join_x - 0.2}] {}]
@@ -444,14 +448,18 @@ foreach net {gate_p gate_n} side {-1 1} {
     stack $x $quad_mid 0.4 0.4 metal1 metal3
 }
 
+# The trunks reach as far past row A as past row B, so that the turned quad sees
+# them alike.
+set quad_reach [expr {[ring_y $quad_w] + 0.9}]
+
 # common-node trunks from the pair array to the quad
 foreach x [list -$com_x $com_x] {
-    rect metal4 [expr {$x - $com_width / 2.0}] [expr {$pair_y0 - 1.2}] [expr {$x + $com_width / 2.0}] [expr {$quad_a + 2.4}]
+    rect metal4 [expr {$x - $com_width / 2.0}] [expr {$pair_y0 - 1.2}] [expr {$x + $com_width / 2.0}] [expr {$quad_a + $quad_reach}]
 }
 
 # IF trunks on the axis, out to the top edge
 foreach x [list -$if_x $if_x] {
-    rect metal4 [expr {$x - 0.8}] [expr {$quad_b - 1.2}] [expr {$x + 0.8}] $top_edge
+    rect metal4 [expr {$x - 0.8}] [expr {$quad_b - $quad_reach}] [expr {$x + 0.8}] $top_edge
 }
 
 # vss shields in metal3 between the gate bars and the IF trunks, tied to the rings below
@@ -460,10 +468,12 @@ set ring_gap [expr {$quad_gap - 2 * [ring_y $quad_w]}]
 set shield_low [expr {$quad_b + $quad_w / 2.0 + 0.2}]
 set shield_high [expr {$quad_a - $quad_w / 2.0 - 0.2}]
 rect metal3 -$shield_half $shield_low $shield_half $shield_high
-set outer_low [expr {$quad_a + $quad_w / 2.0 + 0.2}]
-set outer_high [expr {$quad_a + [ring_y $quad_w] + 0.4}]
-rect metal3 -$shield_half $outer_low $shield_half $outer_high
-foreach y [list [expr {$quad_b + [ring_y $quad_w]}] [expr {$quad_a - [ring_y $quad_w]}] [expr {$quad_a + [ring_y $quad_w]}]] {
+set outer_low [expr {$quad_w / 2.0 + 0.2}]
+set outer_high [expr {[ring_y $quad_w] + 0.4}]
+rect metal3 -$shield_half [expr {$quad_a + $outer_low}] $shield_half [expr {$quad_a + $outer_high}]
+rect metal3 -$shield_half [expr {$quad_b - $outer_high}] $shield_half [expr {$quad_b - $outer_low}]
+foreach y [list [expr {$quad_b - [ring_y $quad_w]}] [expr {$quad_b + [ring_y $quad_w]}] \
+        [expr {$quad_a - [ring_y $quad_w]}] [expr {$quad_a + [ring_y $quad_w]}]] {
     foreach x {-1.6 1.6} {
         ring_tie $x $y
         stack $x $y 0.26 0.26 metal1 metal3 0
