@@ -44,6 +44,19 @@ Output power at ss_hot (ssb_output, the plan's -8 dBm target against the -10 dBm
    because the quad source rises with its gate, so qbias went the other way to 0.94 vdd and
    the load to 148 ohm. The output is then about -8.7 dBm at ss_hot and -8.9 dBm at ff_hot.
 
+   Layout costs output, so the margin was raised to -8.0 dBm at every corner before the
+   mixer was drawn. A plain follower passes only 0.6 of its gate swing into 50 ohm, and
+   more follower width or current loads the mixer output more than it adds. The sinks now
+   pull against the followers: each sink's gate is AC-coupled from the opposite side of
+   the load through 0.4 pF, so the sink current falls when its follower's gate rises. The
+   sinks are 32 short fingers (l = 0.18 um) biased from a one-finger replica at 150 uA. A
+   larger coupling capacitor raised the output and CIM3 at ff_cold together, so the coupling
+   drives the gate with 0.53 to 0.61 of the load swing. The sharper waveform at the LO
+   crossing took about 9 mV of quad margin, which a 3% lower load (142 ohm a side) gives
+   back. On the schematic at 1.8 GHz the output is -6.74 dBm at ss_hot and -6.51 dBm at
+   ff_hot, CIM3 is -40.46 dBc at ff_cold (against -39.7 before) and power at tt is 72.9 mW
+   (``signoff sim`` of the sideband bench at the five corners).
+
 
 Third harmonic at the filter input (``lo_chain.h3_filter_dbc``, -46 dBc at 0.6 and 1.05 GHz)
    With the source's own -50 dBc third harmonic at its worst phase, the LO chain bench gave

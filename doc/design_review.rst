@@ -502,3 +502,63 @@ two real codes reaching any leakage phasor, the kit's matching giving the model'
 the codes holding across the LO band, the quad and pair margins at full code (4 to 5 mV
 less), and the serial frame against SPI mode 0. Not checked: the register, switch sizes,
 the OpenROAD slack, the co-simulation bench, and anything that needs a simulation.
+
+Review of the output stage change
+---------------------------------
+
+To give the output the margin that layout will cost, the output followers' plain current
+sinks became push-pull sinks: each sink's gate is AC-coupled (0.4 pF, 20 kohm to a bias
+line) from the opposite side of the shared load and biased from a one-finger replica fed
+150 uA, and the load is 3% lower. One fresh reviewer read the change with the
+specification and the architecture before it entered the design, by arithmetic on the
+kit's model parameters and a two-node square-law model of the stage, with no simulation
+of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - The planted output fault (one sink with a tenth of its fingers) no longer fails its
+       row. The faulted sink's gate load drops, so its drive ratio rises from 0.58 to
+       about 0.93, and the stage loses only 1.9 to 2.3 dB, to about -8.6 to -9.0 dBm at
+       ss_hot against the -10 dBm limit.
+     - medium
+     - The planted fault is now a wiring slip the row sees: one sink's coupling
+       capacitor tied to its own side of the load. A copy with it gave -11.0 dBm at
+       ss_hot and 1.8 GHz (sideband bench, schematic).
+     - the fault ``sink_coupling_own_side`` of ``signoff/proquad.toml``, on
+       ``ssb_output``.
+   * - O2
+     - Three comments were wrong: the follower coupling's high-pass is near 4 MHz
+       (20.9 kohm with 2.1 pF), not 11 MHz; 142 ohm a side at 4.0 mA drops 0.57 V, not
+       0.55 V; and at ff_cold the output level sits above the replica's Vgs, so the sinks
+       run above the ratio's 4.8 mA rather than at it.
+     - low
+     - Comments corrected.
+     - read.
+   * - O3
+     - Only ss_hot and ff_hot were shown, but the output must reach -8.5 dBm at every
+       crossing. The worst crossing before the change was ff_hot_high at -9.22 dBm, and
+       CIM3 at ff_cold_high was -38.84 dBc.
+     - gap
+     - The crossings are run again on the changed design with the drawn mixers.
+     - ``doc/crossings.rst``.
+
+Checked and found sound in that review: the sink currents over the corners (3.7 mA at
+ss_cold to 5.0 mA at ff_cold, from the replica ratio and the output level), power at tt
+(74 to 75 mW by arithmetic), the sink and follower headroom at ss_cold and ff_hot (0.10 V
+or more), the added load on the mixer output (about 0.2 pF a side, some 1.5 dB at
+1.8 GHz against about 3.2 dB of push-pull gain), the high-pass corners against the
+settling and turn-on rows, image rejection and LO leakage (the stage is shared by I and Q
+and loads both sides alike), coupling capacitor mismatch (0.03%), power-down leakage,
+the 20 kohm resistors' noise (about -191 dBm/Hz at the output) and loop stability of the
+cross coupling (loop gain about 5e-4). CIM3 at ff_cold could not be settled by
+arithmetic and was left to the runs. The runs after the review gave, on the schematic at
+1.8 GHz, -6.74 dBm at ss_hot and -6.51 dBm at ff_hot, CIM3 -40.46 dBc at ff_cold and
+72.9 mW at tt (``signoff sim`` of the sideband bench at the five corners).
