@@ -209,8 +209,10 @@ set pair_y1 [expr {$pair_y0 + $pair_pitch}]
 set pair_top [expr {$pair_y1 + [ring_y $pair_w]}]
 
 # The couplers sit level with the gap between the quad rows, clear of the pair array.
+# Their bottom plates keep 1.2 um from the metal3 shield along the array's top edge
+# (capm.2b), hence the 2 um gap.
 set quad_gap [expr {2 * [ring_y $quad_w] + 1.2}]
-set quad_mid [expr {$pair_top + 1.0 + ($coupling_side / 2.0 + 0.93)}]
+set quad_mid [expr {$pair_top + 2.0 + ($coupling_side / 2.0 + 0.93)}]
 set quad_b [expr {$quad_mid - $quad_gap / 2.0}]
 set quad_a [expr {$quad_mid + $quad_gap / 2.0}]
 set top_edge [expr {$quad_mid + $coupling_side / 2.0 + 0.93 + 1.5}]
@@ -311,14 +313,15 @@ foreach {net side} {src_p 1 src_n -1} {
 # ---------------------------------------------------------------- pair array
 
 # Units of the two halves alternate in a checkerboard over two rows, and a dummy unit
-# closes each row. Gate lines run in metal3 over the contact rows: bb_p over the top
-# contacts, bb_n over the bottom ones.
-set pair_bus0 {src_p -1.85 com_p -0.625 com_n 0.625 src_n 1.85}
-set pair_bus1 {src_p 1.85 com_p 0.625 com_n -0.625 src_n -1.85}
+# closes each row. Gate lines run in metal3 over the contact rows, bb_p over the top
+# contacts and bb_n over the bottom ones. Both rows carry their buses in the same order,
+# so the array maps onto itself when turned over about its centre line with p and n
+# exchanged. That holds for the couplings only while the array's edges are screened
+# from the couplers, qbias and the degeneration, which the shields below do.
+set pair_bus {src_p -1.85 com_p -0.625 com_n 0.625 src_n 1.85}
 set gate_reach [expr {[ring_x $pair_unit_fingers $pair_l] - 0.16}]
 set total_units [expr {$pair_units + 2}]
 foreach row {0 1} y [list $pair_y0 $pair_y1] {
-    set buses [set pair_bus$row]
     for {set unit 0} {$unit < $total_units} {incr unit} {
         set x [expr {($unit - ($total_units - 1) / 2.0) * $unit_pitch}]
         place $cell(pair) xb_r${row}u$unit $x $y
@@ -335,17 +338,20 @@ foreach row {0 1} y [list $pair_y0 $pair_y1] {
         set half [expr {($unit + $row) % 2 == 1 ? "p" : "n"}]
         for {set k 0} {$k <= $pair_unit_fingers} {incr k} {
             set net [expr {$k % 2 == 0 ? "src_$half" : "com_$half"}]
-            strip_via [expr {$x + [strip_x $pair_unit_fingers $pair_l $k]}] [expr {$y + [dict get $buses $net]}] 0.69
+            strip_via [expr {$x + [strip_x $pair_unit_fingers $pair_l $k]}] [expr {$y + [dict get $pair_bus $net]}] 0.69
         }
         set right [expr {$x + $gate_reach}]
-        set top [gate_bar $x $y $pair_unit_fingers $pair_l $pair_w 1 1 [expr {$pair_unit_fingers - 1}] {} $right]
+        # The top bar starts over finger 0 as the bottom one does, so that bb_p's line and
+        # bb_n's see the same metal below them.
+        set left [expr {$x + [gate_x $pair_unit_fingers $pair_l 0] - [pad_width $pair_l] / 2.0}]
+        set top [gate_bar $x $y $pair_unit_fingers $pair_l $pair_w 1 1 [expr {$pair_unit_fingers - 1}] $left $right]
         set bottom [gate_bar $x $y $pair_unit_fingers $pair_l $pair_w -1 0 [expr {$pair_unit_fingers - 2}] {} $right]
         rect metal1 [expr {$right - 0.14}] $bottom $right $top
         set yg [expr {$half eq "p" ? $top : $bottom}]
         stack [expr {$x + 0.4}] $yg 0.26 0.26 metal1 metal3 0
         lappend pair_gate($half,$row) [expr {$x + 0.4}] $yg
     }
-    dict for {net offset} $buses {
+    dict for {net offset} $pair_bus {
         set yb [expr {$y + $offset}]
         set x1 [expr {-$pair_half}]
         set x2 $pair_half
@@ -353,20 +359,35 @@ foreach row {0 1} y [list $pair_y0 $pair_y1] {
     }
 }
 
-# gate lines, joined at the array's ends
+# Gate lines, joined at the array's ends. Each runs over the whole array, so that the
+# lines of the two halves are mirror images.
 foreach half {p n} side {-1 1} {
     set levels {}
     foreach row {0 1} {
-        set points $pair_gate($half,$row)
-        set xs [lmap {x y} $points {set x}]
-        set yg [lindex $points 1]
-        set far [expr {$side < 0 ? [tcl::mathfunc::max {*}$xs] : [tcl::mathfunc::min {*}$xs]}]
-        rect metal3 [expr {$side * $bb_x}] [expr {$yg - 0.2}] $far [expr {$yg + 0.2}]
+        set yg [lindex $pair_gate($half,$row) 1]
+        rect metal3 [expr {$side * $bb_x}] [expr {$yg - 0.2}] [expr {-$side * $pair_half}] [expr {$yg + 0.2}]
         lappend levels $yg
     }
     rect metal3 [expr {$side * $bb_x - 0.2}] [expr {[tcl::mathfunc::min {*}$levels] - 0.2}] \
         [expr {$side * $bb_x + 0.2}] [expr {[tcl::mathfunc::max {*}$levels] + 0.2}]
     set bb_level($half) [expr {([lindex $levels 0] + [lindex $levels 1]) / 2.0}]
+}
+
+# vss shields in metal2 and metal3 along the top and bottom edges, tied to the rings
+set shield_inner [expr {[pad_y $pair_w] + 0.015 + 0.55}]
+set shield_outer [expr {$shield_inner + 0.6}]
+set shield_reach [expr {$bb_x + 0.5}]
+foreach y [list $pair_y1 $pair_y0] side {1 -1} {
+    set ys [expr {$y + $side * ($shield_inner + $shield_outer) / 2.0}]
+    rect metal2 -$shield_reach [expr {$ys - 0.3}] $shield_reach [expr {$ys + 0.3}]
+    strap [expr {-$shield_reach + 0.06}] [expr {$shield_reach - 0.06}] $ys 0.48
+    set yr [expr {$y + $side * [ring_y $pair_w]}]
+    for {set unit 0} {$unit < $total_units} {incr unit} {
+        set x [expr {($unit - ($total_units - 1) / 2.0) * $unit_pitch}]
+        ring_tie $x $yr
+        rect metal1 [expr {$x - 0.16}] [expr {min($yr, $ys) - 0.16}] [expr {$x + 0.16}] [expr {max($yr, $ys) + 0.16}]
+        stack $x $ys 0.26 0.26 metal1 metal2
+    }
 }
 
 # source and common-node trunks
@@ -379,15 +400,14 @@ set com_tap [expr {$com_outer + $com_inner - 0.12}]
 set com_tap_x [expr {($com_outer - $com_inner) / 2.0}]
 set src_tap [expr {2 * ($src_x - $com_x - $com_width / 2.0 - 0.4) - 0.12}]
 foreach row {0 1} y [list $pair_y0 $pair_y1] {
-    set buses [set pair_bus$row]
     foreach {net x w} [list src_p -$src_x $src_tap src_n $src_x $src_tap com_p -$com_tap_x $com_tap com_n $com_tap_x $com_tap] {
-        set offset [dict get $buses $net]
+        set offset [dict get $pair_bus $net]
         if {[string match src_* $net]} { set offset [expr {$offset - ($offset > 0 ? 0.04 : -0.04)}] }
         stack $x [expr {$y + $offset}] $w 0.72 metal2 metal4
     }
 }
 foreach x [list -$src_x $src_x] {
-    rect metal4 [expr {$x - $src_width / 2.0}] [expr {$sink_y0 - 1.6}] [expr {$x + $src_width / 2.0}] [expr {$pair_y1 + 2.4}]
+    rect metal4 [expr {$x - $src_width / 2.0}] [expr {$sink_y0 - 1.6}] [expr {$x + $src_width / 2.0}] [expr {$pair_y1 + $shield_outer}]
 }
 
 # ---------------------------------------------------------------- quad
@@ -452,9 +472,10 @@ foreach net {gate_p gate_n} side {-1 1} {
 # them alike.
 set quad_reach [expr {[ring_y $quad_w] + 0.9}]
 
-# common-node trunks from the pair array to the quad
+# Common-node trunks from the pair array to the quad. They reach past the array's
+# bottom shield as the source trunks reach past its top one.
 foreach x [list -$com_x $com_x] {
-    rect metal4 [expr {$x - $com_width / 2.0}] [expr {$pair_y0 - 1.2}] [expr {$x + $com_width / 2.0}] [expr {$quad_a + $quad_reach}]
+    rect metal4 [expr {$x - $com_width / 2.0}] [expr {$pair_y0 - $shield_outer}] [expr {$x + $com_width / 2.0}] [expr {$quad_a + $quad_reach}]
 }
 
 # IF trunks on the axis, out to the top edge
@@ -537,7 +558,9 @@ set left_edge [expr {$sink_bias_x - 2.0}]
 
 # Switches sit in a column beside the pair array, next to the common-node buses they
 # steer into. The switches of two bits share their drain, one switch cell a pair.
-set out_p_x [expr {$bb_x + 1.0}]
+# The DAC lines keep 2 um from the bb_n trunk. Nearer, com_p alone couples to that trunk
+# or to vss, which costs several dB of LO leakage.
+set out_p_x [expr {$bb_x + 2.4}]
 set out_n_x [expr {$out_p_x + 0.8}]
 set switch_x [expr {$out_n_x + 1.8}]
 set bit_x0 [expr {$switch_x + 2.1}]
@@ -545,9 +568,10 @@ set bit_pitch 0.8
 set switch_pitch 3.4
 set switch_y0 [expr {$pair_y0 - 2.5 * $switch_pitch}]
 
-# common-node buses of the lower pair row out to the DAC
+# The common-node buses of the upper pair row go out to the DAC, clear of the bb_n trunk's
+# end, which the lower row's would cross.
 foreach {net x layer} [list com_p $out_p_x metal3 com_n $out_n_x metal4] {
-    set yb [expr {$pair_y0 + [dict get $pair_bus0 $net]}]
+    set yb [expr {$pair_y1 + [dict get $pair_bus $net]}]
     rect metal2 $pair_half [expr {$yb - 0.3}] [expr {$x + 0.3}] [expr {$yb + 0.3}]
     stack $x $yb 0.3 0.3 metal2 $layer
     rect $layer [expr {$x - 0.2}] [expr {$switch_y0 - 0.5}] [expr {$x + 0.2}] [expr {$switch_y0 + 5 * $switch_pitch + 0.5}]
