@@ -223,9 +223,12 @@ set com_x 3.9
 set com_width 3.4
 set quad_tap_x 3.65
 set quad_tap 2.78
-set if_x 1.0
+set if_x 0.975
+set if_width 1.65
 set src_x 12.0
 set src_width 3.0
+set src_low_width 8.0
+set src_low_x [expr {$src_x + ($src_low_width - $src_width) / 2.0}]
 set gate_join_x [expr {[ring_x $quad_fingers $quad_l] + 0.5}]
 set bb_x [expr {$pair_half + 0.8}]
 set sink_gate_x [expr {-($sink_ring + 1.4)}]
@@ -287,8 +290,8 @@ for {set row 0} {$row < $sink_rows} {incr row} {
 for {set row 0} {$row < $sink_rows} {incr row} {
     set y [expr {$sink_y0 + $row * $sink_pitch}]
     stack 0.0 $y 2.6 0.72 metal2 metal4
-    foreach net {src_p src_n} x [list -$src_x $src_x] {
-        stack $x [expr {$y + [dict get $sink_bus $net]}] [expr {$src_width - 0.12}] 0.72 metal3 metal4
+    foreach net {src_p src_n} x [list -$src_low_x $src_low_x] {
+        stack $x [expr {$y + [dict get $sink_bus $net]}] [expr {$src_low_width - 0.12}] 0.72 metal3 metal4
     }
 }
 rect metal4 -1.5 [expr {$rail_y - 1.0}] 1.5 [expr {$sink_y0 + ($sink_rows - 1) * $sink_pitch + 0.4}]
@@ -302,12 +305,28 @@ dict with degeneration {
     set span [expr {($count - 1) * $pitch / 2.0 + $w / 2.0 - 0.02}]
 }
 set pad [resistor_pad_y $degeneration_l]
+
+# Each resistor end goes up to metal3 through its own via arrays, and a 3 um metal3
+# strap takes the ends to the source trunk through a via3 array. The straps are metal3
+# rather than metal4 and reach over the resistor bodies rather than outwards, to keep
+# the src_p strap away from the ends of the common-node trunks.
+set end_height 1.8
+set strap_height 3.0
 foreach {net side} {src_p 1 src_n -1} {
     set yc [expr {$degeneration_y + $side * $pad}]
-    set xe [expr {($net eq "src_p" ? -1 : 1) * $src_x}]
+    set xe [expr {($net eq "src_p" ? -1 : 1) * $src_low_x}]
     rect metal1 -$span [expr {$yc - 0.9}] $span [expr {$yc + 0.9}]
-    rect metal1 [expr {min(-$span, $xe - 0.7)}] [expr {$yc - 0.6}] [expr {max($span, $xe + 0.7)}] [expr {$yc + 0.6}]
-    stack $xe $yc 1.0 0.8 metal1 metal4
+    dict with degeneration {
+        for {set i 0} {$i < $count} {incr i} {
+            stack [expr {($i - ($count - 1) / 2.0) * $pitch}] $yc [expr {$w - 0.2}] $end_height metal1 metal3 0
+        }
+    }
+    set outer [expr {$yc + $side * ($end_height + 0.12) / 2.0}]
+    set ys [expr {$outer - $side * $strap_height / 2.0}]
+    set half_trunk [expr {$src_low_width / 2.0}]
+    rect metal3 [expr {min(-$span, $xe - $half_trunk)}] [expr {$ys - $strap_height / 2.0}] \
+        [expr {max($span, $xe + $half_trunk)}] [expr {$ys + $strap_height / 2.0}]
+    centred via3 $xe $ys [expr {$src_low_width - 0.12}] [expr {$strap_height - 0.12}]
 }
 
 # ---------------------------------------------------------------- pair array
@@ -336,9 +355,12 @@ foreach row {0 1} y [list $pair_y0 $pair_y1] {
             continue
         }
         set half [expr {($unit + $row) % 2 == 1 ? "p" : "n"}]
+        # Source strips take three via1 cuts. The common-node strips keep two, so that
+        # their pads stay as far from the gate bars as before.
         for {set k 0} {$k <= $pair_unit_fingers} {incr k} {
             set net [expr {$k % 2 == 0 ? "src_$half" : "com_$half"}]
-            strip_via [expr {$x + [strip_x $pair_unit_fingers $pair_l $k]}] [expr {$y + [dict get $pair_bus $net]}] 0.69
+            set height [expr {$k % 2 == 0 ? 0.92 : 0.69}]
+            strip_via [expr {$x + [strip_x $pair_unit_fingers $pair_l $k]}] [expr {$y + [dict get $pair_bus $net]}] $height
         }
         set right [expr {$x + $gate_reach}]
         # The top bar starts over finger 0 as the bottom one does, so that bb_p's line and
@@ -406,8 +428,14 @@ foreach row {0 1} y [list $pair_y0 $pair_y1] {
         stack $x [expr {$y + $offset}] $w 0.72 metal2 metal4
     }
 }
-foreach x [list -$src_x $src_x] {
+
+# Below the array the source trunks widen outwards. The wide part stops 0.3 um short of
+# the bottom shield, because bb_n's lower line lies just past the shield and would see it.
+foreach side {-1 1} {
+    set x [expr {$side * $src_x}]
     rect metal4 [expr {$x - $src_width / 2.0}] [expr {$sink_y0 - 1.6}] [expr {$x + $src_width / 2.0}] [expr {$pair_y1 + $shield_outer}]
+    set x [expr {$side * $src_low_x}]
+    rect metal4 [expr {$x - $src_low_width / 2.0}] [expr {$sink_y0 - 1.6}] [expr {$x + $src_low_width / 2.0}] [expr {$pair_y0 - $shield_outer - 0.3}]
 }
 
 # ---------------------------------------------------------------- quad
@@ -427,9 +455,11 @@ set quad_bus(b) {com_p -1.85 if_n -0.625 if_p 0.625 com_n 1.85}
 set quad_edge [expr {[strip_x $quad_fingers $quad_l $quad_fingers] + 0.2}]
 foreach row {a b} y [list $quad_a $quad_b] {
     place $cell(quad) xq_$row 0 $y
+    # three via1 cuts on the IF strips, two on the common-node ones as in the pair array
     for {set k 0} {$k <= $quad_fingers} {incr k} {
         set net [lindex $quad_strips($row) [expr {$k % 4}]]
-        strip_via [strip_x $quad_fingers $quad_l $k] [expr {$y + [dict get $quad_bus($row) $net]}] 0.69
+        set height [expr {[string match if_* $net] ? 0.92 : 0.69}]
+        strip_via [strip_x $quad_fingers $quad_l $k] [expr {$y + [dict get $quad_bus($row) $net]}] $height
     }
     dict for {net offset} $quad_bus($row) {
         set yb [expr {$y + $offset}]
@@ -445,7 +475,7 @@ foreach row {a b} y [list $quad_a $quad_b] {
     # Metal3 keeps 1.2 um from the couplers' bottom plates here (capm.2b), so the
     # common-node taps lean inwards, 0.4 um from the IF trunks (met4.5b).
     foreach {net x w layer} [list com_p -$quad_tap_x $quad_tap metal3 com_n $quad_tap_x $quad_tap metal3 \
-            if_p -$if_x 1.2 metal2 if_n $if_x 1.2 metal2] {
+            if_p -$if_x [expr {$if_width - 0.12}] metal2 if_n $if_x [expr {$if_width - 0.12}] metal2] {
         stack $x [expr {$y + [dict get $quad_bus($row) $net]}] $w 0.72 $layer metal4
     }
 
@@ -478,9 +508,9 @@ foreach x [list -$com_x $com_x] {
     rect metal4 [expr {$x - $com_width / 2.0}] [expr {$pair_y0 - $shield_outer}] [expr {$x + $com_width / 2.0}] [expr {$quad_a + $quad_reach}]
 }
 
-# IF trunks on the axis, out to the top edge
+# IF trunks on the axis, 0.3 um apart, out to the top edge
 foreach x [list -$if_x $if_x] {
-    rect metal4 [expr {$x - 0.8}] [expr {$quad_b - $quad_reach}] [expr {$x + 0.8}] $top_edge
+    rect metal4 [expr {$x - $if_width / 2.0}] [expr {$quad_b - $quad_reach}] [expr {$x + $if_width / 2.0}] $top_edge
 }
 
 # vss shields in metal3 between the gate bars and the IF trunks, tied to the rings below
