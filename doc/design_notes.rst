@@ -484,8 +484,64 @@ Layout of the quadrature generator
   ``xlow_s0``) and the sign-off does not rewrite a probe two levels down, so the LO chain
   bench lost its switch-drop probes. The 0 degree switch's two sides are ports of the band
   subcircuit now, joined to named nets of qgen.
-- The drawn generator adds about 0.36 degree of phase error at 1.8 GHz against the schematic
-  (-50.0 against -87.9 dBc of phase-only image rejection at tt). The rows of phases in one
-  line couple about 3.9 fF between neighbours but only 0.75 fF between 270 and 0 degrees,
-  and phase 0 sits at the row ends. A two-dimensional arrangement or end dummies would
-  reduce it. It is far inside the -30 dBc row and is left as drawn.
+- The first drawing added -0.23 to -0.42 degree of phase error at every corner and LO,
+  always of one sign, against about -0.01 degree on the schematic. Its filter rows ran in
+  the mirrored order 0 1 2 3 3 2 1 0, so 270 degrees never sat beside 0 degrees. Between
+  neighbours in a row the extraction gave about 3.9 fF, but only 0.74 fF between 270 and
+  0 degrees. The rows now follow the phase ring (0 1 1 2 2 3 3 0, with grounded dummies
+  at the ends, and the capacitors shifted by one place), and the output bias drops cross
+  the whole channel behind screens. The phase error is within 0.03 degree (worst -0.029 at
+  ff_hot and 1.1 GHz, ``signoff sim signoff/qgen.toml qgen`` at the five corners), and the
+  area grew from 60,473 to 65,340 um2.
+
+Layout of the mixer
+-------------------
+
+- The kit's LVS rejects the ideal capacitors that stood for wire loads inside the mixer and
+  the trim DAC, so they left both schematics. The extraction gives the drawn cell's own
+  wiring, and the routes between blocks stay in ``circuits/routes.spice``.
+- Magic gives every finger its own device, about 440 in the mixer. The sign-off simulates
+  a copy with parallel fingers on the same four nets merged (``proquad/extracted.py``). A
+  sideband run at tt and four LOs took 6 min 31 s on the unmerged extraction and 2 min
+  07 s on the merged one (four runs at once), with every figure within 0.0001 dB.
+- Wire drops are sized by arithmetic, because the extraction has no resistance. The first
+  trunks were too narrow, and metal3 straps and wider trunks added 12 fF to each
+  common-source node. A second trace of the drawing, path by path with the currents of
+  the mixer's own runs, found the degeneration's ends on one small via stack and a metal1
+  strap: 7.4 mV at tt and 9.5 mV at ff_cold at the signal crest, and about 6 ohm in series
+  with the 185 ohm degeneration that no simulation saw. Each resistor end now has its own
+  via arrays up to a metal3 strap, the source trunks are 8 um wide below the pair array,
+  and the IF taps have more cuts. Every net is now at 5 mV or less at ff_cold crest
+  (datasheet, section "Layout"), with 0.1 fF more on each common-source node. A metal3
+  strap over the source bus would have added 1 to 2 fF to the common-source nodes and was
+  left out.
+- The first drawing leaked the LO at -48.6 dBc at tt and 1.8 GHz in the mixer bench,
+  against -65.5 dBc on the schematic and the -60 dBc own row. Capacitances of the merged
+  netlist were edited and the bench run again to find the cause. The double-balanced
+  cancellation needs the cell to map onto itself when com_p and com_n are exchanged
+  together with the two gates, the two baseband inputs and the two sources, while the IF
+  nodes stay. With every capacitance made symmetric in that sense the bench gave -64.8 dBc.
+  The gates carry a large common-mode 2LO component and the common-source nodes a 2LO
+  ripple. Whatever of them reaches one side more than the other is commutated down to the
+  LO.
+
+  1. The quad rows were mirror images, so both end diffusion strips fell on com_p (drain
+     area 1.006 against 0.825 um2 a finger, and more wiring). Row B now is row A turned
+     through 180 degrees with com_p and com_n exchanged: -58.4 dBc.
+  2. bb_p's gate line ran over the pair's top contacts, next to the qbias line and the quad
+     gate routes (1.23 fF from bb_p to the gates against 0.14 fF from bb_n), and the qbias
+     line passed src_p only. Both pair rows now share one bus order, vss strips screen the
+     array's top and bottom edges, and the gate lines run the whole array. With vss strips
+     also beside both baseband trunks the trim DAC's com_p line ran next to one of them,
+     and com_p gained 0.9 fF to vss: -60.4 dBc.
+  3. Those side strips were removed and the DAC lines moved 2 um away (kept): -62.9 dBc at
+     tt and 1.8 GHz, and -62.8 dBc at worst over the five corners and both LOs in the
+     mixer's sign-off with the push-pull output stage. The area grew from 10,819 to
+     11,067 um2.
+
+  What is left is mostly com to IF (1.6 fF), which alone moved the figure by 0.2 dB.
+- The drawn mixer costs output and CIM3. Each common-source node carries about 138 fF in
+  the drawing, where the schematic had only its junctions. On the sideband bench at 1.8 GHz the output fell from -5.48 to -5.88 dBm
+  at tt and from -6.74 to -7.12 dBm at ss_hot, and CIM3 at ff_cold went from -40.46 to
+  -39.02 dBc (``signoff sim`` at the five corners, schematic against the drawn mixer
+  before its balance was mended).

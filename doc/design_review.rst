@@ -562,3 +562,78 @@ cross coupling (loop gain about 5e-4). CIM3 at ff_cold could not be settled by
 arithmetic and was left to the runs. The runs after the review gave, on the schematic at
 1.8 GHz, -6.74 dBm at ss_hot and -6.51 dBm at ff_hot, CIM3 -40.46 dBc at ff_cold and
 72.9 mW at tt (``signoff sim`` of the sideband bench at the five corners).
+
+Repairs from the review of the settled design and of the drawn-core plan
+------------------------------------------------------------------------
+
+The review of the settled design (cases D6 to D9) and the review of the drawn-core plan
+(cases E1 to E6) were each checked on the design before anything was changed. D8 and E6
+belong to later work and stay on the open list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - D6
+     - The settling rows ran at tt, ss_hot and ff_hot, but CIM3 is worst at ff_cold.
+     - The three settling rows run at ff_cold too.
+     - ``settle_image``, ``settle_cim3`` and ``settle_usb`` at ff_cold in
+       ``signoff/proquad.toml``.
+   * - D7
+     - The drawn generator's I/Q phase error was -0.23 to -0.42 degree at every corner and
+       LO, always of one sign. Its filter rows ran in the mirrored order 0 1 2 3 3 2 1 0,
+       so 270 degrees never sat beside 0 degrees (0.74 fF between them against about
+       3.9 fF between every other pair of neighbours).
+     - The rows follow the phase ring (0 1 1 2 2 3 3 0 with grounded dummies at the
+       ends), and the output bias drops cross the whole channel behind screens. The phase
+       error is now within 0.03 degree at every corner and LO.
+     - the own row ``phase_balance`` of ``signoff/qgen.toml`` (within 0.1 degree at
+       0.6, 1.0, 1.1 and 1.8 GHz at the five corners).
+   * - D9
+     - About 40% of CI's work is the sideband runs, 30% the model bench, 20% the
+       settling and turn-on benches.
+     - KLU in every transient deck but the noise deck, and the LO chain deck at an 8 ps
+       step. Each comparison is in the design notes (section "Benches"): no row moved by
+       more than 0.015 dB, 0.0042 degree or 1 mV. The mixer bench stays at 4 ps, where
+       8 ps moved its CIM3 by 0.096 dB and its leakage by 0.35 dB.
+     - CI time on a clean clone, in the README.
+   * - E1
+     - Extracted devices are renumbered, so the mixer bench's 28 device vectors, and
+       through it the model bench, would be lost with the mixer's layout key.
+     - The mixer bench reads its devices through one-finger probes whose terminals copy
+       the labelled nets through controlled sources. Their vds and vdsat are the
+       finger's own, and the currents are one finger's times the finger count. Every
+       single-block configuration's bench includes the other blocks' schematics.
+     - the mixer rows of ``signoff/mixer.toml`` and ``signoff/proquad.toml``, and
+       ``model_agreement``, ``model_irr`` and ``model_fit_irr``, all on the mixer's
+       layout key.
+   * - E2
+     - The estimated routes between blocks would sit in neither drawn cell, and the
+       mixer bench never instantiates the top level.
+     - ``circuits/routes.spice`` holds every route between blocks once, for the top
+       level and for each bench that wires blocks itself (mixer, trim DAC, bias, bias
+       loop, start-up and the co-simulation). The mixer's own wire estimates left its
+       schematic for the extraction.
+     - read; the sideband output with the drawn mixers (README).
+   * - E3
+     - Extraction with capacitance only simulates no wire resistance.
+     - Every DC net of the mixer carrying more than 0.1 mA is sized for 5 mV of drop at
+       most, by arithmetic from the kit's sheet resistances.
+     - the drop table in the datasheet's layout section.
+   * - E4
+     - An LO gate coupled unequally to the two IF nodes leaks the LO.
+     - The IF pair runs on the cell's axis, the LO gate routes cross it at right angles,
+       and vss shields lie between them.
+     - the own row ``mixer_leakage`` of ``signoff/mixer.toml``.
+   * - E5
+     - With one device a finger the extracted modulator runs two to three times slower.
+     - ``proquad/extracted.py`` merges parallel fingers on the same four nets into one
+       instance with ``m`` and equal ``mult``, keeping every capacitance. A sideband run
+       at tt and four LOs on the unmerged Magic extraction took 6 min 31 s against
+       2 min 07 s on the merged one (four runs at once), and every figure agreed within
+       0.0001 dB.
+     - that run, in the design notes; CI time.
