@@ -87,6 +87,7 @@ layout-png: layout
 signoff: layout
 	signoff run $(CONFIG)
 	signoff run signoff/qgen.toml
+	signoff run signoff/mixer.toml
 
 ci:
 	CI=true bash .ci/run

@@ -419,6 +419,14 @@ Benches
   0.096 dB at ff_cold and 1.8 GHz and its LO leakage, which the drawn mixer's own row
   judges, moved up to 0.35 dB at -70 dBc.
 
+- The cuts were not enough. CI on a clean clone took 75.8 minutes with the drawn mixers
+  (S4), against 64 minutes in S3. New work: the mixer's own sign-off (its DRC, LVS and ten
+  runs of the mixer bench, each about 2.3 minutes in S4), the settling rows at ff_cold
+  (two runs of about 10.5 minutes each) and a slower sideband deck (99 s at tt and
+  1.8 GHz with one other run beside it, against the 93 s of the KLU comparison above). The mixer bench still runs twice,
+  once in each configuration, with the same netlist. Not yet done: taking its rows into
+  one configuration, and finding the rest of the difference.
+
 Bias
 ----
 
@@ -493,6 +501,14 @@ Layout of the quadrature generator
   the whole channel behind screens. The phase error is within 0.03 degree (worst -0.029 at
   ff_hot and 1.1 GHz, ``signoff sim signoff/qgen.toml qgen`` at the five corners), and the
   area grew from 60,473 to 65,340 um2.
+- With the mended rows the LO at the buffer inputs fell to 0.0279 V at ff_hot and 1.8 GHz
+  in S4, under the 0.028 V own row (the level the mixer bench drives its buffers at), from
+  0.029 V in S3. At the six crossings it fell by 1.3 to 2.0 mV at 1.8 GHz (X1 against X2).
+  One ``signoff sim`` of the LO chain bench at ff_hot and 1.8 GHz gave 0.0279 V with the
+  mixer as its schematic and at a 4 ps step too, and 0.039 V with the generator as its
+  schematic, so the drawn generator's outputs lose about 28% there. The row is open
+  (``signoff/pending``) with no attempt made yet. The outputs' wiring and screens are the
+  first place to look.
 
 Layout of the mixer
 -------------------
@@ -545,3 +561,11 @@ Layout of the mixer
   at tt and from -6.74 to -7.12 dBm at ss_hot, and CIM3 at ff_cold went from -40.46 to
   -39.02 dBc (``signoff sim`` at the five corners, schematic against the drawn mixer
   before its balance was mended).
+- The trim's hold over the band fails with the drawn mixers: the codes that the search
+  finds at 1.8 GHz leave -46.67 dBc at 0.6 GHz in sample 7 against the -50 dBc row, and
+  -47.51 and -49.33 dBc in samples 5 and 8 (S4, worst in S3 -51.8 dBc). The best codes at
+  the two LOs lie apart by up to 8 steps (sample 7: I at -2 against -10). The mixer's own
+  leakage without mismatch moves with the LO (-62.7 dBc at 1.8 GHz against -71 dBc at
+  0.6 GHz), but that is about one step, so the mismatch itself must act differently on
+  the drawn cell, for example through the 138 fF on each common-source node. The cause
+  is not shown yet, and the row is open (``signoff/pending``) with no attempt made yet.

@@ -289,8 +289,10 @@ benches drive a -50 dBc third harmonic at the phase that gives the largest skew 
 
 Each block is one hand-written SPICE subcircuit in `circuits/`, on nfet_01v8, pfet_01v8,
 res_high_po and cap_mim_m3_1 only, with junction areas on every MOSFET and estimated wire loads
-marked as such. The drawn quadrature generator has no estimated loads, because its extraction
-is simulated, and its netlist is the LVS source.
+marked as such. The drawn blocks, the quadrature generator and the mixer with its trim DAC,
+have no estimated loads inside, because their extractions are simulated, and their netlists
+are the LVS sources. The routes between blocks are estimated once, in `circuits/routes.spice`,
+which the top level and every bench that wires blocks itself include.
 
 | block | ports | nominal current at tt |
 |---|---|---|
@@ -299,7 +301,7 @@ is simulated, and its netlist is the LVS source.
 | `lo_buffer` (I and Q) | vdd vss in_p in_n out_p out_n ngm nswing pwrdn | 7.08 mA each (229 units of ngm, 125 of nswing), and 36 uA in the gate bias divider |
 | `mixer` (I and Q) | vss lo_p lo_n bb_p bb_n if_p if_n nmix qbias trim_p[5:0] trim_n[5:0] | 4.0 mA each (200 units of nmix), and up to 62 uA in its DAC |
 | `trim_dac` (in each mixer) | vss nmix out_p out_n p[5:0] n[5:0] | none at zero code, 1.03 uA a unit |
-| `out_buffer` | vdd vss if_p if_n out_p out_n nbias pwrdn | 10 mA (500 units of nbias) |
+| `out_buffer` | vdd vss if_p if_n out_p out_n nbias pwrdn | 9.85 mA (two push-pull sinks of 4.8 mA, 32 times a replica fed 150 uA, and 5 units of nbias for its mirror) |
 | `bias` | vdd vss ibias band en nbias ngm nswing nmix sel_lo sel_hi vcm qbias pwrdn | 0.63 mA (measured, bias bench at tt) |
 | `proquad` | vdd vss lo_in bb_ip bb_in bb_qp bb_qn band en out_p out_n ibias trim_ip[5:0] trim_in[5:0] trim_qp[5:0] trim_qn[5:0] | instances only |
 | `trim_register` (RTL) | sclk sdi csb rst_n sdo trim_ip[5:0] trim_in[5:0] trim_qp[5:0] trim_qn[5:0] | 269 sky130hd cells, 43 flip-flops |
@@ -308,9 +310,11 @@ Two port lists differ from the plan. `qgen` and `mixer` have no vdd, because non
 devices uses it. `qgen` takes the two switch gate drives `sel_lo` and `sel_hi` in place of
 `band`, because the bias block's two static inverters make both levels from the pin. The
 bias block makes `pwrdn` from `en` and hands it to every block with a divider. Every
-current sink is a whole number of 20 uA units (nfet_01v8, W = 4 um, L = 0.5 um) on one of the
-four bias lines, each of which gives 20 uA a unit at tt. The nominal currents are design
-values and add up to 40.7 mA; S2 draws 41.1 mA at tt with the bench current (73.9 mW at
+current sink but the output stage's is a whole number of 20 uA units (nfet_01v8, W = 4 um,
+L = 0.5 um) on one of the four bias lines, each of which gives 20 uA a unit at tt. The output
+sinks are ratioed to a one-finger replica instead, because their gates also carry the
+signal from the far side of the load. The nominal currents are design values and add up to
+40.6 mA; S2 draws 41.1 mA at tt with the bench current (73.9 mW at
 0.6 GHz).
 
 The LO buffer has six stages, not the plan's three, because the chain delivers 0.029 to
@@ -318,7 +322,10 @@ The LO buffer has six stages, not the plan's three, because the chain delivers 0
 reaches 0.10 to 0.16 V at the filter input, not 0.5 V). Stages 1 to 4 are linear gain, every
 stage but the last is AC-coupled to its own gate bias, and stages 5 and 6 limit. The
 quadrature generator is drawn by `layout/qgen.tcl` from the kit's device generators
-(`make layout`, 65,340 um2); `doc/qgen_layout.png` is made from it by `make layout-png`.
+(`make layout`, 65,340 um2), and the mixer with its trim DAC by `layout/mixer.tcl`
+(11,067 um2, one cell for I and for Q); `doc/qgen_layout.png` and `doc/mixer_layout.png` are
+made from them by `make layout-png`. The datasheet's section "Layout" gives the matching
+each drawing uses and the mixer's wire drops.
 
 ![quadrature generator layout](doc/qgen_layout.png)
 
@@ -332,11 +339,12 @@ make sideband    # the sideband bench at tt: signoff sim signoff/proquad.toml si
 make test        # the tests: python3 -m pytest -q tests
 ```
 
-Each bench target first draws the quadrature generator (`make layout` writes
-`build/gds/qgen.gds`), because its extraction is simulated. `make lo-chain`, `make mixer`,
+Each bench target first draws the quadrature generator and the mixer (`make layout` writes
+`build/gds/qgen.gds` and `build/gds/mixer.gds`, extracts the mixer and merges its fingers into
+`build/merged/mixer.spice`), because both extractions are simulated. `make lo-chain`, `make mixer`,
 `make model`, `make trim-dac` and `make cosim` run those benches at tt, `make trim` runs the
 trim search over the 16 mismatch samples, `make logic` and `make flow` run the register's
-testbenches and its OpenROAD flow, and `make signoff` runs the whole sign-off of both
+testbenches and its OpenROAD flow, and `make signoff` runs the whole sign-off of the three
 configurations. These targets record runs in `doc/` and are not run by CI: `make crossings`
 (`doc/crossings.rst`), `make sweep` and `make montecarlo` (the model over the band and over
 mismatch), `make noise` and `make noise-trim` (the `.noise` estimate at zero code and with
@@ -367,14 +375,18 @@ minutes, an estimate that has not been measured.
 `signoff` judges the project, and only a last line of SIGNOFF PASS is signed off.
 `signoff/proquad.toml` includes the locked limits of the specification
 (`signoff/proquad.limits.toml`, a copy that is never edited), simulates the quadrature
-generator from its layout, and adds the project's own rows on the settling, turn-on, LO
+generator and the mixers from their layouts, and adds the project's own rows on the settling, turn-on, LO
 chain, mixer, bias and start-up benches. `signoff/qgen.toml` includes the locked `signoff/qgen.limits.toml`
 and signs off the drawn generator alone: DRC, LVS, its extraction and the quadrature row at
-every corner, with a planted layout fault. `signoff/pending` lists every row that is not met yet, with its
+every corner, its phase balance, and a planted layout fault. `signoff/mixer.toml` includes
+the locked `signoff/mixer.limits.toml` and signs off the drawn mixer alone: DRC, LVS, its
+extraction, the locked CIM3 of the mixer bench at 0.6 and 1.8 GHz at every corner, and own
+rows for its LO leakage without mismatch and its headroom. Its bench includes the other
+blocks' schematics. `signoff/pending` lists every row that is not met yet, with its
 best figure, and every part of the specification that is not built yet. CI (`.ci/run`) runs the
-tests, then `signoff run` on both configurations at once, each into its own log, and prints
+tests, draws and extracts the two drawn blocks, then runs `signoff run` on the three configurations at once, each into its own log, and prints
 the logs and the pending list. The design notes
 (`doc/design_notes.rst`) keep each failure met and the attempts on open rows, and the review
 table (`doc/design_review.rst`) keeps the faults found in the plan, the first cut, the bias
-change, the signed-off design and the settling and power-down change, with the rows that
-cover them.
+change, the signed-off design, the settling and power-down change, the trim plan and the
+output stage change, with the rows that cover them.

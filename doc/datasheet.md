@@ -5,7 +5,8 @@ path of a sub-2 GHz multimode radio. It takes a single-ended LO of 0.6 to 1.8 GH
 differential baseband signals, and delivers the upper sideband into the 100 ohm differential
 input of a PA driver. Quadrature comes from two band-switched two-stage RC polyphase filters
 (0.6 to 1.05 GHz and 1.05 to 1.8 GHz) behind an active balun, followed by six-stage limiting
-buffers, two Gilbert mixers on a shared load and AC-coupled source followers. The band-select
+buffers, two Gilbert mixers on a shared load and AC-coupled source followers with push-pull
+sinks. The band-select
 pin drives two static inverters in the bias block, and the `en` pin an inverter that powers
 every bias line down. A serial register, the macro's only logic, holds the codes of a signed
 current DAC in each mixer that trims the LO leakage.
@@ -21,10 +22,11 @@ sclk, sdi, csb, rst_n ─ trim_register ─ trim_ip/trim_in[5:0] ─ trim DAC in
                 sdo ─┘               └─ trim_qp/trim_qn[5:0] ─ trim DAC in mixer Q ─ com_p/com_n
 ```
 
-Every figure below names the run that made it and whether it comes from the transistors
-(the schematic with estimated wire loads, and the quadrature generator extracted from its
-drawn layout with capacitance), from the Python model, or from a `.noise` estimate. The
-runs are listed at the end.
+Every figure below names the run that made it and whether it comes from the transistors,
+from the Python model, or from a `.noise` estimate. The runs are listed at the end. In the
+runs S4 and X2 the transistors are the quadrature generator and both mixers extracted from
+their drawn layouts with capacitance (section "Layout"), and every other block's schematic
+with estimated wire loads. In the earlier runs only the quadrature generator was drawn.
 
 ## Operating conditions
 
