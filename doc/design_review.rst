@@ -566,9 +566,11 @@ arithmetic and was left to the runs. The runs after the review gave, on the sche
 Repairs from the review of the settled design and of the drawn-core plan
 ------------------------------------------------------------------------
 
-The review of the settled design (cases D6 to D9) and the review of the drawn-core plan
-(cases E1 to E6) were each checked on the design before anything was changed. D8 and E6
-belong to later work and stay on the open list.
+The cases of the review of the settled design (D6 to D9) and of the review of the
+drawn-core plan (E1 to E6) were checked on the design before anything was changed. D8 (the
+model's sweep, draws and plots made again on the drawn design) and E6 (the output stage's
+coupling capacitors built from units) are not done here: E6 belongs to the drawn output
+stage, and D8 waits for the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -599,8 +601,10 @@ belong to later work and stay on the open list.
      - KLU in every transient deck but the noise deck, and the LO chain deck at an 8 ps
        step. Each comparison is in the design notes (section "Benches"): no row moved by
        more than 0.015 dB, 0.0042 degree or 1 mV. The mixer bench stays at 4 ps, where
-       8 ps moved its CIM3 by 0.096 dB and its leakage by 0.35 dB.
-     - CI time on a clean clone, in the README.
+       8 ps moved its CIM3 by 0.096 dB and its leakage by 0.35 dB. The cut was not
+       enough: CI on a clean clone took 75.8 minutes in S4 against 64 minutes in S3, so
+       this case stays open.
+     - CI time on a clean clone, in the README (S4).
    * - E1
      - Extracted devices are renumbered, so the mixer bench's 28 device vectors, and
        through it the model bench, would be lost with the mixer's layout key.
@@ -627,7 +631,10 @@ belong to later work and stay on the open list.
    * - E4
      - An LO gate coupled unequally to the two IF nodes leaks the LO.
      - The IF pair runs on the cell's axis, the LO gate routes cross it at right angles,
-       and vss shields lie between them.
+       and vss shields lie between them. The row found more than the plan foresaw: the
+       first drawing leaked -48.6 dBc, because the quad's end diffusions and the pair's
+       gate lines loaded one side of the cell (design notes). With both halves mapping
+       onto each other the worst is -62.7 dBc (tt, 1.8 GHz, S4).
      - the own row ``mixer_leakage`` of ``signoff/mixer.toml``.
    * - E5
      - With one device a finger the extracted modulator runs two to three times slower.

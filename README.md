@@ -45,73 +45,80 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row per corner 
 power-down and turn-on, settling, the baseband and LO drive ranges, the model's sweep and
 mismatch draws, the noise estimate, power at every corner, and the main plots.
 
-All figures below come from one sign-off run, S3: `.ci/run` (the tests, `make layout`, then
-`signoff run` of `signoff/proquad.toml` and `signoff/qgen.toml`) on a clean clone of commit
-195c10c, with the five corners and the 16 mismatch samples at tt, the trim DACs at zero
-code except in the trim benches. The quadrature generator is simulated from its drawn
-layout, extracted with capacitance; every other block is its schematic, as transistors with
-estimated wire loads. Where a row covers several LOs, the worst is given. Only the last row
-involves the model. Since the previous sign-off run (S2), the sideband deck and the model
-bench's 230 ns records run at an 8 ps step, which moved no row's worst figure by more than
-0.1 dB on the design before the DAC (design notes).
+All figures below come from one sign-off run, S4: `.ci/run` (the tests, `make layout`, then
+`signoff run` of `signoff/proquad.toml`, `signoff/qgen.toml` and `signoff/mixer.toml`) on a
+clean clone of commit a0005c8, with the five corners and the 16 mismatch samples at tt, the
+trim DACs at zero code except in the trim benches. The quadrature generator and both mixers
+(with their trim DACs) are simulated from their drawn layouts, extracted with capacitance;
+the balun, the LO buffers, the output stage and the bias block are schematics, as
+transistors with estimated wire loads. Where a row covers several LOs, the worst is given.
+Only the last row involves the model.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| IRR at 0.6, 1.0, 1.1, 1.8 GHz | -30 dBc | -54.2 | -42.4 | -45.6 | -52.4 | -51.0 |
-| IRR, worst of 16 mismatch samples at 0.6 and 1.8 GHz | -30 dBc | -42.8 | | | | |
-| LO leakage, worst of the same samples, no trim | -28 dBc | -41.4 | | | | |
-| CIM3 at LO - 3 fbb | -35 dBc | -42.9 | -46.3 | -42.4 | -39.9 | -44.7 |
-| upper sideband, worst of the four LOs (at 1.8 GHz) | -10 dBm | -7.80 | -8.74 | -7.49 | -6.72 | -8.94 |
-| power, worst of the four LOs | 80 mW at tt | 73.9 | 59.5 | 54.7 | 91.3 | 74.1 |
-| model IRR against the transistors, 0.6 to 1.8 GHz | 2 dB | 0.90 (1.1 GHz) | | | | |
+| IRR at 0.6, 1.0, 1.1, 1.8 GHz | -30 dBc | -50.2 | -46.6 | -48.1 | -47.9 | -49.5 |
+| IRR, worst of 16 mismatch samples at 0.6 and 1.8 GHz | -30 dBc | -40.7 | | | | |
+| LO leakage, worst of the same samples, no trim | -28 dBc | -40.5 | | | | |
+| CIM3 at LO - 3 fbb | -35 dBc | -42.6 | -43.9 | -40.0 | -39.1 | -43.8 |
+| upper sideband, worst of the four LOs (at 1.8 GHz) | -10 dBm | -5.88 | -7.13 | -5.95 | -5.07 | -6.99 |
+| power, worst of the four LOs | 80 mW at tt | 73.6 | 57.8 | 52.6 | 92.6 | 73.3 |
+| model IRR against the transistors, 0.6 to 1.8 GHz | 2 dB | 1.81 (1.8 GHz) | | | | |
 
 The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C) and ss_cold (1.62 V, -40 C) with
 resistors and capacitors high, and ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 85 C) with them
 low. Power is a row at tt only; the other corners are printed by the same runs. The stretch row
-(IRR at most -35 dBc at every corner) is met at every LO and corner. The output at ss_hot and
-ff_hot is 1.3 and 1.1 dB above the limit, short of the plan's -8 dBm target. The quadrature
-generator's own row, the image rejection that the phase error of its drawn outputs alone
-allows, is met at every corner in `signoff run signoff/qgen.toml` of the same run, with DRC,
-LVS and a planted layout fault (SIGNOFF PASS). `signoff/proquad.toml` ends SIGNOFF OPEN: its
-one unmet row is the LO swing at the filter input, an own row recorded as out of reach
-(below).
+(IRR at most -35 dBc at every corner) is met at every LO and corner. Every specification row
+is met. The output is 2.9 dB above the limit at ss_hot and at least -7.13 dBm at every
+corner, because the output stage's sinks now pull against the followers (section
+"Blocks"); with every block as its schematic it is -6.74 dBm at ss_hot (design notes).
+
+In the same run `signoff/qgen.toml` and `signoff/mixer.toml` end SIGNOFF PASS: DRC, LVS and
+every row of each drawn block at every corner. The generator's image row is -71.9 dBc and
+its phase error -0.029 degree at worst (ff_hot, 1.1 GHz), with its planted layout fault
+caught. The mixer's locked CIM3 is -39.1 dBc at worst (ff_cold, 1.8 GHz, limit -35), and its
+own LO leakage row without mismatch -62.7 dBc at worst (tt, 1.8 GHz, limit -60).
+`signoff/proquad.toml` ended SIGNOFF FAIL in S4, on two own rows that the drawn blocks
+lost: the trim's hold over the band and the LO at the buffer inputs. Both are now open in
+`signoff/pending` with their figures, beside the out-of-reach LO swing at the filter input.
 
 The benches carry the project's own rows, taken from the plan's budgets and the design
 reviews (same run, worst over the corners or samples each runs at).
 
 | row | bench figure | budget | worst | where |
 |---|---|---|---|---|
-| settle_image | change of the image phasor from the deck's 30 ns record to one 400 ns later | -66 dBc | -69.4 | tt, 1.8 GHz |
-| settle_cim3 | the same for the CIM3 phasor | -65 dBc | -70.1 | ss_hot, 1.8 GHz |
-| settle_usb | the same for the wanted sideband | 0.05 dB | 0.016 | ss_hot, 1.8 GHz |
+| settle_image | change of the image phasor from the deck's 30 ns record to one 400 ns later | -66 dBc | -66.2 | ff_cold, 1.8 GHz |
+| settle_cim3 | the same for the CIM3 phasor | -65 dBc | -69.0 | ss_hot, 1.8 GHz |
+| settle_usb | the same for the wanted sideband | 0.05 dB | 0.021 | ss_hot, 1.8 GHz |
 | powerdown_current | supply current with en low and the bench current applied, from a transient | 10 uA | 1.61 | ff_hot, 1.8 GHz |
-| turn_on | en rising to the wanted sideband within 0.1 dB and the image within -66 dBc of final | 1 us | 835 ns | ss_cold, 1.8 GHz |
-| turn_on_aim (stretch) | the same against the aim | 200 ns | 835 ns, missed | ss_cold |
+| turn_on | en rising to the wanted sideband within 0.1 dB and the image within -66 dBc of final | 1 us | 850 ns | ss_cold, 1.8 GHz |
+| turn_on_aim (stretch) | the same against the aim | 200 ns | 850 ns, missed | ss_cold |
 | startup_en | constant-gm current 1 us after en rises from a power-down, share of DC | 0.95 | 1.000 | ss_cold, ff_hot |
-| lo_h3 | third harmonic at the filter input, 0.6 and 1.05 GHz | -46 dBc | -48.0 | ss_hot, 1.05 GHz |
-| lo_skew | I/Q zero-crossing skew at the quad gates, both edges | 2 degrees | 0.92 | ss_hot, 1.8 GHz |
-| lo_filter_swing | LO at the filter input, 1.8 GHz | 0.5 V | 0.101, out of reach | ff_hot |
-| lo_quad_swing | LO at the quad gates, 1.8 GHz | 0.6 V | 0.69 | ss_cold, 1.8 GHz |
-| lo_switch_drop | input switch drop at the crest over the filter input | 14 % | 12.6 | ss_hot, 1.8 GHz |
-| lo_buffer_input | LO at the buffer inputs | 0.028 V | 0.029 | ff_hot, 1.8 GHz |
-| mixer_mod_index | baseband pair modulation index, 1.8 GHz | 0.65 | 0.605 | ss_cold, 1.8 GHz |
-| mixer_headroom | least Vds - Vdsat of the baseband pairs | 0 V | 0.031 | ss_hot, 0.6 GHz |
-| mixer_quad_headroom | least Vds - Vdsat of the quads at the LO zero crossings | 0 V | 0.071 | ff_hot, 0.6 GHz |
-| mixer_sink_headroom | least Vds - Vdsat of the baseband sinks | 0 V | 0.065 | ff_cold, 0.6 GHz |
+| lo_h3 | third harmonic at the filter input, 0.6 and 1.05 GHz | -46 dBc | -48.1 | ss_hot, 1.05 GHz |
+| lo_skew | I/Q zero-crossing skew at the quad gates, both edges | 2 degrees | 0.57 | ss_hot, 1.8 GHz |
+| lo_filter_swing | LO at the filter input, 1.8 GHz | 0.5 V | 0.100, out of reach | ff_hot |
+| lo_quad_swing | LO at the quad gates, 1.8 GHz | 0.6 V | 0.66 | ss_cold, 1.8 GHz |
+| lo_switch_drop | input switch drop at the crest over the filter input | 14 % | 12.8 | ss_hot, 1.8 GHz |
+| lo_buffer_input | LO at the buffer inputs | 0.028 V | 0.0279, missed (open) | ff_hot, 1.8 GHz |
+| mixer_mod_index | baseband pair modulation index, 1.8 GHz | 0.65 | 0.604 | ss_cold, 1.8 GHz |
+| mixer_headroom | least Vds - Vdsat of the baseband pairs | 0 V | 0.023 | ss_hot, 0.6 GHz |
+| mixer_quad_headroom | least Vds - Vdsat of the quads at the LO zero crossings | 0 V | 0.082 | ff_hot, 0.6 GHz |
+| mixer_sink_headroom | least Vds - Vdsat of the baseband sinks | 0 V | 0.058 | ff_cold, 0.6 GHz |
+| mixer_leakage (`signoff/mixer.toml`) | LO leakage of both drawn mixers on the shared load, no mismatch, 0.6 and 1.8 GHz | -60 dBc | -62.7 | tt, 1.8 GHz |
 | buffer_compression | what is left at the quad gates of a 0.67 dB step at the buffer inputs | 0.04 dB | 0.005 | ff_hot, 1.8 GHz |
-| mixer_lo_swing | LO at the quad gates in the mixer bench | 0.6 V | 0.69 | ss_cold, 1.8 GHz |
+| mixer_lo_swing | LO at the quad gates in the mixer bench | 0.6 V | 0.66 | ss_cold, 1.8 GHz |
+| phase_balance (`signoff/qgen.toml`) | I/Q phase error of the drawn generator's outputs, four LOs | 0.1 degree | 0.029 | ff_hot, 1.1 GHz |
 | bias_current | bias block supply current at tt | 1 mA | 0.63 | tt |
 | bias_gm_line | constant-gm unit current | 10 to 36 uA | 12.2 and 31.5 | ss_cold and ff_hot |
 | bias_swing_law, bias_mix_law | unit current times R over vdd | 0.279 to 0.308 | 0.294 to 0.300 | ss_cold, ff_cold |
-| model_irr | the model's image rejection at the four test LOs, tt | -30 dBc | -53.3 | tt, 1.8 GHz |
-| model_fit_irr | the model fitted from the block benches' 30 ns records at 1.8 GHz, tt | -30 dBc | -52.1 | tt, 1.8 GHz |
+| model_irr | the model's image rejection at the four test LOs, tt | -30 dBc | -51.4 | tt, 1.1 GHz |
+| model_fit_irr | the model fitted from the block benches' 30 ns records at 1.8 GHz, tt | -30 dBc | -68.6 | tt, 1.8 GHz |
 | trim_dac_range | DAC full scale at the baseband input, smaller of the signs and paths | 6.5 mV | 8.43 | ss_hot |
 | trim_dac_half_step | leakage that half the largest DAC step leaves in both paths, by the model | -65 dBc | -68.2 | ff_cold |
-| trim_dac_monotonic | smallest DAC step of either path, share of the mean step, 16 samples | 0 | 0.49 | tt, sample 10 |
-| trim_leakage | LO leakage after the search, worse of 0.6 and 1.8 GHz, 16 samples | -55 dBc | -65.2 | tt, sample 13 |
-| trim_leakage_aim (stretch) | the same against the aim | -60 dBc | -65.2 | tt, sample 13 |
-| trim_runs | simulator runs of one search, 16 samples | 8 | 6 | tt, sample 1 |
-| trim_hold | codes found at 1.8 GHz and 27 C held at 0.6 GHz, -40 C and 85 C, 16 samples | -50 dBc | -51.8 | tt, sample 1 |
+| trim_dac_monotonic | smallest DAC step of either path, share of the mean step, 16 samples | 0 | 0.59 | tt, sample 15 |
+| trim_leakage | LO leakage after the search, worse of 0.6 and 1.8 GHz, 16 samples | -55 dBc | -56.6 | tt, sample 9 |
+| trim_leakage_aim (stretch) | the same against the aim | -60 dBc | -56.6, missed | tt, sample 9 |
+| trim_runs | simulator runs of one search, 16 samples | 8 | 8 | 12 of the samples |
+| trim_hold | codes found at 1.8 GHz and 27 C held at 0.6 GHz, -40 C and 85 C, 16 samples | -50 dBc | -46.7, missed (open) | tt, sample 7 |
 | cosim_failures | DAC currents at five code pairs and the read-back, register in Icarus under ngspice | 0 | 0 | tt |
 | logic_failures, logic_unknown_outputs | register testbench failures, and unknown outputs after reset | 0 | 0, 0 | no corner |
 | flow_setup_slow, flow_setup_fast | worst setup and recovery slack of the routed register | 0 ns | 7.82, 9.20 | slow, fast |
@@ -121,23 +128,36 @@ reviews (same run, worst over the corners or samples each runs at).
 The locked start-up and loop rows hold as well: the reference current 1 us after a 1 us or
 1 ms supply ramp and over a DC sweep of vdd is at least 0.9999 of its DC value, at 12.2 uA
 or more, and both vdd/R loops keep 86.9 degrees of phase margin or more (ff_hot). The
-mixer bench drives both LO buffers at 0.028 V peak differential, under the weakest buffer
-input of any corner or crossing, with Q 0.67 dB above I, so its quad gates see the LO the
-chain delivers at that corner, and its I/Q balance at the quad gates is the compression
-figure. The lo_chain and sideband benches print the three reference currents at the start
-of each record (20.6 uA constant-gm and 40.0 uA in each vdd/R loop at tt).
+mixer bench drives both LO buffers at 0.028 V peak differential, with Q 0.67 dB above I,
+so its quad gates see the LO the chain delivers at that corner, and its I/Q balance at the
+quad gates is the compression figure. The lo_chain and sideband benches print the three
+reference currents at the start of each record (20.6 uA constant-gm and 40.0 uA in each
+vdd/R loop at tt).
+
+The drawn blocks cost two own rows, both open with no attempt made yet (design notes).
+The drawn generator delivers 0.0279 V to the buffer inputs at ff_hot and 1.8 GHz, just
+under the 0.028 V the mixer bench drives its buffers at (0.039 V with the generator as its
+schematic). With the drawn mixers the best trim codes at 0.6 and 1.8 GHz lie up to 8 steps
+apart, so the codes found at 1.8 GHz leave -46.7 dBc at 0.6 GHz in one sample, and the
+search now stops at its 8-run limit in 12 of the 16 samples. The trimmed leakage still
+meets its -55 dBc row.
 
 The LO swing at the filter input is out of reach after three recorded attempts
 (`doc/attempts/`, and the design notes): the balun keeps its linearity for the third
-harmonic, and six buffer stages make up the gain, so the quad gates see 0.69 V or more. It
-stays printed as unmet, with 0.101 V at ff_hot and 0.164 V at best (ss_cold).
+harmonic, and six buffer stages make up the gain, so the quad gates see 0.66 V or more. It
+stays printed as unmet, with 0.100 V at ff_hot and 0.163 V at best (ss_cold).
 
 The design was also run outside CI at six crossings of the specification's ranges, each
-bench with an LO at both ends of the band (`make crossings` at commit fd19b0c, run X1,
-recorded in `doc/crossings.rst`, 66 runs, none failed). Only the out-of-reach filter-input
-swing misses there, and the power row, which the specification sets at tt, at 1.98 V
-(101 mW). The quads keep 0.012 V of margin at the LO crossing at ff, 1.98 V, 85 C, low
-passives and 0.6 GHz, and the baseband pairs 0.027 V at ss, 1.62 V, 85 C, low passives.
+bench with an LO at both ends of the band (`make crossings` at commit 660300c, run X2,
+recorded in `doc/crossings.rst`, 66 runs, none failed), with the push-pull output stage and
+the drawn generator and mixers. The mixer's drawing changed after X2 only in its wire
+straps, which moved the mixer bench by 0.18 dB or less at tt, ss_hot and ff_cold
+(1.8 GHz). Only the out-of-reach filter-input swing misses there, and the power row, which
+the specification sets at tt, at 1.98 V (102 mW, and 80.1 mW with high passives). The
+output is -7.47 dBm at worst (ff, 1.62 V, 85 C, high passives, 1.8 GHz), CIM3 -38.6 dBc at
+worst (ff, 1.62 V, -40 C, high passives, 1.8 GHz), the quads keep 0.026 V of margin at the
+LO crossing at ff, 1.98 V, 85 C, low passives and 0.6 GHz, and the baseband pairs 0.019 V
+at ss, 1.62 V, 85 C, low passives.
 
 ## Power-down and turn-on
 
@@ -184,8 +204,8 @@ lies 90 degrees apart.
 | code | sign and 6-bit magnitude a path, -63 to +63, positive draws from `com_p` |
 | DAC | binary-weighted NMOS sinks of 1, 2, 4, 8, 16 and 32 units, each steered by two minimum NMOS switches to `com_p` or `com_n` |
 | unit | nfet_01v8 W = 1 um, L = 4.5 um, 1.03 uA at tt, on the DAC's own gate filter (42 kohm and 1 pF from `nmix`) |
-| range | 9.22 mV at the baseband input at tt (the pair's Gm is 6.9 mS), 8.43 mV at worst (ss_hot), against 6.5 mV (5 sigma); run S3, schematic |
-| step | 0.148 mV at the baseband input at tt, so half a step in both paths leaves -69.1 dBc (-68.2 at ff_cold, by the model's relation); run S3, schematic |
+| range | 9.22 mV at the baseband input at tt (the pair's Gm is 6.9 mS), 8.43 mV at worst (ss_hot), against 6.5 mV (5 sigma); run S4, schematic DAC |
+| step | 0.148 mV at the baseband input at tt, so half a step in both paths leaves -69.1 dBc (-68.2 at ff_cold, by the model's relation); run S4, schematic DAC |
 | zero code | all twelve switches open, no DAC current and no DAC noise |
 
 The DAC's unit current follows the mixer's vdd/R line, so its step at the baseband input
@@ -246,16 +266,16 @@ mixer runs with the Q baseband of either sign tell the paths apart. The `model` 
 (`proquad/model_bench.py`, a command bench) runs both, fits, and runs the sideband deck at the
 same LO to compare.
 
-In S2 the model agrees with the transistors to 0.13, 0.80, 0.79 and 0.20 dB at 0.6, 1.0, 1.1
-and 1.8 GHz, where the transistors reject the image by 65.8, 73.1, 74.0 and 53.1 dBc. Its
+In S4 the model agrees with the transistors to 0.48, 0.58, 0.65 and 1.81 dB at 0.6, 1.0, 1.1
+and 1.8 GHz, where the transistors reject the image by 51.7, 51.3, 50.7 and 59.6 dBc. Its
 records start 230 ns after the LO. The decks' own 30 ns records are settled to the settling
 rows, -66 dBc, but the model is compared on images 65 to 74 dBc down, and at 30 ns the
 separate benches still move by more than that (8.5 to 26 dB of disagreement, 0.8 to 3.8 dB
 at 130 ns; design notes). `make sweep` fits the model every 50 MHz over the band at all five
 corners (`doc/model_sweep.rst`), and `make montecarlo` over 200 mismatch draws at tt at 0.6
 and 1.8 GHz (`doc/model_montecarlo.rst`). Neither runs in CI, and both tables were made on the
-design before the settling and power-down change (commit 94c06a4) and have not been made
-again.
+design before the settling and power-down change (commit 94c06a4), with every block but the
+generator as its schematic, and have not been made again.
 
 The band bit and `en` are static pins into inverters of the bias block. The trim register is
 the macro's only logic. Its self-checking testbench and reset test run in Icarus
@@ -272,7 +292,7 @@ block on sky130hd with slow and fast corners and a 5% derate (`make flow`, `proq
 | bb_ip/bb_in, bb_qp/bb_qn | 300 mV peak differential each from 50 ohm, DC-coupled, common mode 1.13 V. I leads Q by 90 degrees for the upper sideband. From 1.03 to 1.23 V of common mode every sideband row holds at the five corners, and up to 500 mV peak differential CIM3 stays at -35.7 dBc or better (`make bb-range`, run B1, `doc/bb_range.rst`). |
 | band | 0 selects 0.6 to 1.05 GHz, 1 selects 1.05 to 1.8 GHz. CMOS level, static. |
 | en | 1 runs the macro, 0 powers it down (CMOS level). An open pin is held low by a weak pull-down, and a high level sinks 1.2 to 2.8 uA (ss_cold to ff_cold, bias block operating point). |
-| out_p/out_n | into 100 ohm differential and 0.3 pF on each side. The DC level follows the followers' gate bias and Vgs: 0.660 V at tt, 0.487 V at ss_hot, 0.453 V at ss_cold, 0.857 V at ff_cold and 0.584 V at ff_hot (S2). A PA driver takes it through series capacitors, or with an input common-mode range of 0.45 to 0.86 V. |
+| out_p/out_n | into 100 ohm differential and 0.3 pF on each side. The DC level follows the followers' gate bias and Vgs: 0.660 V at tt, 0.496 V at ss_hot, 0.462 V at ss_cold, 0.853 V at ff_cold and 0.588 V at ff_hot (S4, 0.6 GHz). A PA driver takes it through series capacitors, or with an input common-mode range of 0.45 to 0.86 V. |
 | ibias | 100 uA sunk into the pin, constant over supply and temperature (not tracking a resistor); pin at about 0.75 V. It sets the balun and follower currents and the tails of the two vdd/R loops. The constant-gm and vdd/R lines are made on chip. |
 | sclk, sdi, csb | serial trim interface, CMOS level, SPI mode 0, sclk up to 20 MHz. csb high ends a frame. |
 | sdo | read-back, CMOS output, low while csb is high. |
@@ -314,11 +334,11 @@ current sink but the output stage's is a whole number of 20 uA units (nfet_01v8,
 L = 0.5 um) on one of the four bias lines, each of which gives 20 uA a unit at tt. The output
 sinks are ratioed to a one-finger replica instead, because their gates also carry the
 signal from the far side of the load. The nominal currents are design values and add up to
-40.6 mA; S2 draws 41.1 mA at tt with the bench current (73.9 mW at
+40.6 mA; S4 draws 40.9 mA at tt with the bench current (73.6 mW at
 0.6 GHz).
 
-The LO buffer has six stages, not the plan's three, because the chain delivers 0.029 to
-0.063 V peak differential to a buffer input instead of the 0.16 V the plan assumed (the balun
+The LO buffer has six stages, not the plan's three, because the chain delivers 0.028 to
+0.062 V peak differential to a buffer input instead of the 0.16 V the plan assumed (the balun
 reaches 0.10 to 0.16 V at the filter input, not 0.5 V). Stages 1 to 4 are linear gain, every
 stage but the last is AC-coupled to its own gate bias, and stages 5 and 6 limit. The
 quadrature generator is drawn by `layout/qgen.tcl` from the kit's device generators
@@ -361,14 +381,13 @@ fault on the model aims at the short model_fit bench (the fit alone, at 30 ns an
 The settling bench runs 480 ns and the turn-on bench 1.6 us. A trim sample runs six to nine
 short transients of the whole modulator, two at a time where they are independent.
 
-CI on a clean clone of 195c10c took 64 minutes on this machine (S3), over the 25 minute
-target. This machine runs one sideband deck in 76 s alone, where the machine that measured
-the previous 23-minute CI ran it in about 36 s at the old 4 ps step, so the time is not
-comparable as it stands. By the run times that S3 logged, the trim is about a quarter of the
-sign-off's work (the trim search about 5,900 run-seconds, the DAC and register benches
-about 1,400, of about 29,000), and the 8 ps step of the sideband deck and the model bench's records takes
-about as much back. On the earlier machine the run would then take about the same 23
-minutes, an estimate that has not been measured.
+CI on a clean clone of a0005c8 took 75.8 minutes on this machine (S4), against 64 minutes
+for 195c10c (S3), and over the 25 minute target. The bench work was cut where no row moved
+(KLU in the transient decks and an 8 ps step in the LO chain deck, design notes), but the
+drawn mixer added its own sign-off, the settling rows now also run at ff_cold, and the
+extracted decks run slower, so the cut did not pay for the new work. This machine runs one
+sideband deck in 76 s alone, where the machine that measured the earlier 23-minute CI ran
+it in about 36 s at the old 4 ps step, so the times are not comparable across machines.
 
 ## Sign-off
 

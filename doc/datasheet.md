@@ -79,83 +79,92 @@ at the specification's 300 mV.
 | rst_n | asynchronous reset of the trim register, active low, both codes to zero |
 
 Output common mode, the mean of out_p and out_n over the sideband bench's record at 0 dBm LO
-(run S2, transistors, the same at every test LO to 1 mV):
+and 0.6 GHz (run S4, transistors, within 3 mV at every test LO):
 
 | corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| out_p/out_n DC level (V) | 0.660 | 0.487 | 0.453 | 0.857 | 0.584 |
+| out_p/out_n DC level (V) | 0.660 | 0.496 | 0.462 | 0.853 | 0.588 |
 
 A PA driver takes the output through series capacitors, or needs an input common-mode range
-of 0.45 to 0.86 V. Into 50 ohm a side, series capacitors of 20 pF or more lose under 0.3 dB
+of 0.46 to 0.86 V. Into 50 ohm a side, series capacitors of 20 pF or more lose under 0.3 dB
 at 0.6 GHz (arithmetic, not simulated).
 
 ## Performance
 
-The tables of this section and of the sections up to the trim come from S2, before the trim
-DACs, unless a table names another run. The README's results table gives the same rows from
-S3, with the DACs in place at zero code, and the section "LO leakage trim" gives the
-differences, 0.25 dB at most.
+The tables of this section and of the sections that follow come from the sign-off run S4,
+with the quadrature generator and both mixers extracted from their layouts, unless a table
+names another run.
 
-Specification rows from the sign-off run S2 (transistors: the schematic with the extracted
-quadrature generator). Typical is tt, worst is the worst of the five corners at the row's LOs.
-Where a row covers several LOs, each corner's worst LO is given.
+Specification rows from S4. Typical is tt, worst is the worst of the five corners at the
+row's LOs. Where a row covers several LOs, each corner's worst LO is given.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | worst |
 |---|---|---|---|---|---|---|---|
-| image rejection at 0.6, 1.0, 1.1, 1.8 GHz (dBc) | -30 | -54.3 | -42.4 | -45.6 | -52.3 | -51.0 | -42.4 (ss_hot, 1.8 GHz) |
-| stretch: image rejection at every corner (dBc) | -35 | -54.3 | -42.4 | -45.6 | -52.3 | -51.0 | -42.4, met |
-| CIM3 at LO - 3 fbb (dBc) | -35 | -42.8 | -46.3 | -42.2 | -39.7 | -44.6 | -39.7 (ff_cold, 1.8 GHz) |
-| upper sideband into 100 ohm at 1.8 GHz, ss_hot (dBm) | -10 min | | -8.73 | | | | -8.73 |
-| upper sideband at every test LO (dBm) | -10 min | -7.79 | -8.73 | -7.49 | -6.71 | -8.92 | -8.92 (ff_hot, 1.8 GHz) |
-| power at tt (mW) | 80 | 73.90 | | | | | 73.90 (0.6 GHz) |
-| image rejection, worst of 16 mismatch samples at 0.6 and 1.8 GHz (dBc) | -30 | -42.6 | | | | | -42.6 (1.8 GHz) |
-| LO leakage, worst of the same 16 samples, no trim (dBc) | -28 | -40.4 | | | | | -40.4 (1.8 GHz) |
-| model image rejection against the transistors (dB) | 2 | 0.80 | | | | | 0.80 (1.0 GHz) |
+| image rejection at 0.6, 1.0, 1.1, 1.8 GHz (dBc) | -30 | -50.2 | -46.6 | -48.1 | -47.9 | -49.5 | -46.6 (ss_hot, 1.8 GHz) |
+| stretch: image rejection at every corner (dBc) | -35 | -50.2 | -46.6 | -48.1 | -47.9 | -49.5 | -46.6, met |
+| CIM3 at LO - 3 fbb (dBc) | -35 | -42.6 | -43.9 | -40.0 | -39.1 | -43.8 | -39.1 (ff_cold, 1.8 GHz) |
+| upper sideband into 100 ohm at 1.8 GHz, ss_hot (dBm) | -10 min | | -7.13 | | | | -7.13 |
+| upper sideband at every test LO (dBm) | -10 min | -5.88 | -7.13 | -5.95 | -5.07 | -6.99 | -7.13 (ss_hot, 1.8 GHz) |
+| power at tt (mW) | 80 | 73.59 | | | | | 73.59 (0.6 GHz) |
+| image rejection, worst of 16 mismatch samples at 0.6 and 1.8 GHz (dBc) | -30 | -40.7 | | | | | -40.7 (1.8 GHz) |
+| LO leakage, worst of the same 16 samples, no trim (dBc) | -28 | -40.5 | | | | | -40.5 (1.8 GHz) |
+| model image rejection against the transistors (dB) | 2 | 1.81 | | | | | 1.81 (1.8 GHz) |
 
 Per test LO, at each corner (same run):
 
 | LO | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| 0.6 GHz | image rejection (dBc) | -64.6 | -54.2 | -53.9 | -55.4 | -56.0 |
-| 1.0 GHz | image rejection (dBc) | -68.5 | -47.6 | -52.7 | -57.1 | -64.4 |
-| 1.1 GHz | image rejection (dBc) | -68.5 | -56.3 | -59.0 | -52.3 | -51.0 |
-| 1.8 GHz | image rejection (dBc) | -54.3 | -42.4 | -45.6 | -72.3 | -58.6 |
-| 0.6 GHz | CIM3 (dBc) | -48.2 | -48.1 | -45.4 | -46.0 | -50.2 |
-| 1.0 GHz | CIM3 (dBc) | -45.7 | -46.6 | -42.9 | -43.3 | -47.8 |
-| 1.1 GHz | CIM3 (dBc) | -45.2 | -46.3 | -42.4 | -42.7 | -47.3 |
-| 1.8 GHz | CIM3 (dBc) | -42.8 | -48.0 | -42.2 | -39.7 | -44.6 |
-| 0.6 GHz | upper sideband (dBm) | -6.16 | -7.01 | -5.95 | -5.08 | -7.22 |
-| 1.0 GHz | upper sideband (dBm) | -6.69 | -7.59 | -6.45 | -5.58 | -7.76 |
-| 1.1 GHz | upper sideband (dBm) | -6.83 | -7.74 | -6.58 | -5.72 | -7.90 |
-| 1.8 GHz | upper sideband (dBm) | -7.79 | -8.73 | -7.49 | -6.71 | -8.92 |
+| 0.6 GHz | image rejection (dBc) | -51.5 | -48.0 | -48.1 | -66.2 | -63.4 |
+| 1.0 GHz | image rejection (dBc) | -50.8 | -56.0 | -77.6 | -47.9 | -49.5 |
+| 1.1 GHz | image rejection (dBc) | -50.2 | -47.8 | -48.9 | -66.0 | -71.9 |
+| 1.8 GHz | image rejection (dBc) | -57.9 | -46.6 | -53.4 | -48.8 | -52.4 |
+| 0.6 GHz | CIM3 (dBc) | -47.4 | -47.3 | -44.2 | -44.8 | -49.4 |
+| 1.0 GHz | CIM3 (dBc) | -44.2 | -44.2 | -40.7 | -42.3 | -46.0 |
+| 1.1 GHz | CIM3 (dBc) | -43.6 | -43.9 | -40.0 | -41.8 | -45.4 |
+| 1.8 GHz | CIM3 (dBc) | -42.6 | -53.5 | -41.5 | -39.1 | -43.8 |
+| 0.6 GHz | upper sideband (dBm) | -3.50 | -4.49 | -3.51 | -2.76 | -4.61 |
+| 1.0 GHz | upper sideband (dBm) | -4.29 | -5.37 | -4.30 | -3.49 | -5.38 |
+| 1.1 GHz | upper sideband (dBm) | -4.50 | -5.61 | -4.51 | -3.69 | -5.58 |
+| 1.8 GHz | upper sideband (dBm) | -5.88 | -7.13 | -5.95 | -5.07 | -6.99 |
+| 0.6 GHz | LO leakage, no mismatch (dBc) | -72.0 | -71.3 | -69.4 | -72.6 | -73.5 |
+| 1.8 GHz | LO leakage, no mismatch (dBc) | -62.5 | -62.8 | -63.0 | -64.2 | -64.6 |
 
-The one row of the configuration left unmet is the project's own LO swing at the filter
-input (0.101 V at ff_hot against the plan's 0.5 V), recorded as out of reach after three
-attempts. The quad gates still see 0.69 V or more at every corner. Every other row of the
-project's own on the settling, turn-on, LO chain, mixer, bias and start-up benches is met in
-the same run (README).
+The image rejection at tt near 1 GHz is 18 dB worse than in S2 (-50.8 against -68.5 dBc).
+The LO chain's phase error at the quad gates at tt and 1.0 GHz rose from 0.017 to 0.297
+degree (section "Model"), about the drawn generator's old error of -0.3 degree with its
+sign turned, so that error had been cancelling a skew of about +0.3 degree in the rest of
+the chain before the generator's filter rows were mended. The output rose by about 2 dB at every corner with the push-pull
+output stage.
 
-At six crossings of the specification's ranges outside the locked corners (run X1,
-[crossings.rst](crossings.rst), every bench with an LO at 0.6 and 1.8 GHz) only the filter-input
-swing misses, and power at 1.98 V (101 mW, a row at tt only). The quads keep 0.012 V of
+Three own rows of the configuration are unmet in S4. The LO swing at the filter input
+(0.100 V at ff_hot against the plan's 0.5 V) is recorded as out of reach after three
+attempts, and the quad gates still see 0.66 V or more at every corner. The LO at the buffer
+inputs (0.0279 V at ff_hot and 1.8 GHz against 0.028 V) and the trim's hold over the band
+(-46.7 dBc against -50 dBc, section "LO leakage trim") were lost with the drawn blocks and
+are open, with no attempt made yet. Every other own row is met in the same run (README).
+
+At six crossings of the specification's ranges outside the locked corners (run X2,
+[crossings.rst](crossings.rst), every bench with an LO at 0.6 and 1.8 GHz) only the
+filter-input swing misses, and power at 1.98 V (102 mW, a row at tt only). The output is
+-7.47 dBm at worst (ff, 1.62 V, 85 C, high passives, 1.8 GHz), and the quads keep 0.026 V of
 margin at the LO crossing at ff, 1.98 V, 85 C, low passives and 0.6 GHz.
 
 ## Power at every corner
 
 Supply power of the whole modulator in the sideband bench at 0 dBm LO, 30 to 80 ns after the
-LO starts, with the 100 uA bench current (run S2, transistors). Only tt is a row.
+LO starts, with the 100 uA bench current (run S4, transistors). Only tt is a row.
 
 | corner | vdd (V) | 0.6 GHz | 1.0 GHz | 1.1 GHz | 1.8 GHz | unit |
 |---|---|---|---|---|---|---|
-| tt | 1.8 | 73.90 | 73.83 | 73.81 | 73.67 | mW |
-| ss_hot | 1.62 | 59.48 | 59.42 | 59.41 | 59.28 | mW |
-| ss_cold | 1.62 | 54.78 | 54.66 | 54.64 | 54.53 | mW |
-| ff_cold | 1.98 | 91.28 | 91.21 | 91.20 | 91.08 | mW |
-| ff_hot | 1.62 | 74.15 | 74.10 | 74.10 | 74.02 | mW |
+| tt | 1.8 | 73.59 | 73.32 | 73.25 | 72.79 | mW |
+| ss_hot | 1.62 | 57.81 | 57.63 | 57.58 | 57.25 | mW |
+| ss_cold | 1.62 | 52.64 | 52.35 | 52.27 | 51.77 | mW |
+| ff_cold | 1.98 | 92.56 | 92.18 | 92.09 | 91.50 | mW |
+| ff_hot | 1.62 | 73.31 | 73.17 | 73.14 | 72.88 | mW |
 
 At ff_cold the supply is 1.98 V and the vdd/R lines carry vdd over the low resistors, so
 power there is above 80 mW. The specification sets power at tt only. With en low the macro
-draws 1.63 uA at ff_hot and 0.02 uA at ss_cold (below).
+draws 1.61 uA at ff_hot (below).
 
 ## Model
 
@@ -170,30 +179,30 @@ and its offset. The two paths are told apart by two runs with the Q baseband of 
 
 The model bench runs both block benches, fits, and also runs the whole modulator's sideband
 deck at the same LO, with every record taken 230 ns after the LO starts. Model bench at tt in
-run S2:
+run S4:
 
 | LO | model IRR (dBc) | transistors (dBc) | error (dB) | chain phase error (deg) | mixer phase error (deg) | gain ratio (dB) |
 |---|---|---|---|---|---|---|
-| 0.6 GHz | -65.9 | -65.8 | 0.13 | 0.049 | 0.009 | 0.0004 |
-| 1.0 GHz | -73.9 | -73.1 | 0.80 | 0.017 | 0.004 | 0.0014 |
-| 1.1 GHz | -73.2 | -74.0 | 0.79 | 0.013 | 0.007 | 0.0022 |
-| 1.8 GHz | -53.3 | -53.1 | 0.20 | -0.245 | -0.002 | 0.0026 |
+| 0.6 GHz | -52.2 | -51.7 | 0.48 | 0.279 | 0.002 | 0.0005 |
+| 1.0 GHz | -51.9 | -51.3 | 0.58 | 0.297 | -0.005 | 0.0010 |
+| 1.1 GHz | -51.4 | -50.7 | 0.65 | 0.315 | -0.006 | 0.0016 |
+| 1.8 GHz | -61.4 | -59.6 | 1.81 | 0.109 | -0.012 | 0.0012 |
 
-The specification's 2 dB holds at every test LO. The 230 ns matter: the decks' own 30 ns
+The specification's 2 dB holds at every test LO, with 0.19 dB to spare at 1.8 GHz. The 230 ns matter: the decks' own 30 ns
 records are settled to -66 dBc of the wanted sideband, which holds a -42 dBc image to
 0.5 dB, but at 1.0 and 1.1 GHz the image is 73 to 74 dBc down, and there the separate
 benches still move. With every record at 30 ns the same bench disagrees by 8.5 to 26 dB,
 and at 130 ns by 0.8 to 3.8 dB (design notes, `signoff sim` of the model bench at tt). The
-model's own row, its IRR at most -30 dBc at the test LOs, is met (-53.3 dBc at worst). In
+model's own row, its IRR at most -30 dBc at the test LOs, is met (-51.4 dBc at worst). In
 the same run it caught the planted fault that crosses the Q buffer's inputs at the top level,
 which turns the LO chain's Q phase over. That fault now aims at a shorter own row, the model
-fitted from the block benches' 30 ns records at 1.8 GHz (`model_fit`, -52.1 dBc at tt in a `signoff sim` run of that bench).
+fitted from the block benches' 30 ns records at 1.8 GHz (`model_fit`, -68.6 dBc at tt in S4).
 
 Over the band the model is fitted at each 50 MHz step from the block benches alone, with the
 decks' own 30 ns of settling (`make sweep`, [model_sweep.rst](model_sweep.rst), run M1, 130
 points, none failed). M1 was made on the design before the settling and power-down change
-(commit 94c06a4) and has not been made again; S2 moves the transistors' worst image by
-under 0.2 dB and CIM3 by 0.4 dB against that design. Worst over 0.6 to 1.8 GHz, both bands
+(commit 94c06a4), with every block but the generator as its schematic, and has not been
+made again. Against the transistors of S4 it is a guide to the shape over the band only. Worst over 0.6 to 1.8 GHz, both bands
 at 1.05 GHz:
 
 | corner | image rejection (dBc) | LO leakage, no mismatch (dBc) | CIM3 (dBc) | least upper sideband (dBm) |
@@ -212,19 +221,19 @@ show the level only, not a settled value.
 ## Mismatch
 
 Two mismatch runs at tt. The sign-off runs 16 samples of the whole modulator on transistors
-(run S2), and the model runs 200 draws of its block benches (run M2, `make montecarlo`, made
+(run S4, drawn generator and mixers), and the model runs 200 draws of its block benches (run M2, `make montecarlo`, made
 on the design before the settling and power-down change, commit 94c06a4,
 [model_montecarlo.rst](model_montecarlo.rst), fixed seeds 1 to 200). Each draw fits the model to
 one mismatch sample of the LO chain and mixer benches. The two benches draw their devices
 separately, so a draw's LO phase error and its path gains and offsets are independent samples
 of the same statistics. Offsets are not trimmed.
 
-| figure | limit | S2, 16 samples, worst | M2, 200 draws, worst | M2 mean | M2 3-sigma | M2 yield at -30 / -28 dBc |
+| figure | limit | S4, 16 samples, worst | M2, 200 draws, worst | M2 mean | M2 3-sigma | M2 yield at -30 / -28 dBc |
 |---|---|---|---|---|---|---|
-| image rejection at 0.6 GHz (dBc) | -30 | -47.4 | -41.5 | -54.0 | -35.0 | 100 % / 100 % |
-| image rejection at 1.8 GHz (dBc) | -30 | -42.6 | -37.2 | -49.1 | -30.7 | 100 % / 100 % |
-| LO leakage at 0.6 GHz (dBc) | -28 | -40.7 | -37.7 | -47.2 | -29.4 | 100 % / 100 % |
-| LO leakage at 1.8 GHz (dBc) | -28 | -40.4 | -37.5 | -47.1 | -29.1 | 100 % / 100 % |
+| image rejection at 0.6 GHz (dBc) | -30 | -42.6 | -41.5 | -54.0 | -35.0 | 100 % / 100 % |
+| image rejection at 1.8 GHz (dBc) | -30 | -40.7 | -37.2 | -49.1 | -30.7 | 100 % / 100 % |
+| LO leakage at 0.6 GHz (dBc) | -28 | -40.8 | -37.7 | -47.2 | -29.4 | 100 % / 100 % |
+| LO leakage at 1.8 GHz (dBc) | -28 | -40.5 | -37.5 | -47.1 | -29.1 | 100 % / 100 % |
 
 The 3-sigma value is the mean plus three standard deviations of the dBc figure, a rough
 bound, because a dBc figure of a random error is far from normal. At 1.8 GHz the draws give a
@@ -240,7 +249,8 @@ the 0 dBm LO and the baseband sources of 50 ohm a side at their common mode (`ma
 taken by hand. Each device counts its noise with the quads held at the crest levels, weighted
 by the mean square of the quads' current steering over the LO period, and its noise at the LO
 crossing for the rest. The LO chain's noise moves the quad crossings and reaches the output as
-phase noise of the carrier.
+phase noise of the carrier. N2 and N3 were made with the mixers as their schematics and the
+earlier output stage, and have not been made again.
 
 | offset from the LO | 1.8 GHz | 0.6 GHz | unit |
 |---|---|---|---|
@@ -265,7 +275,7 @@ Two blocks are self-biased or looped, both in the bias block. The constant-gm re
 beta multiplier on res_high_po) has a start-up circuit with a DC path, so zero current is not
 an operating point. The swing line (LO buffers' last stage) and the mixer line (mixer sinks)
 each come from a vdd/R loop, an amplifier that holds a resistor's drop at a share of vdd. The
-balun, filters, buffers, mixers and followers are open loop. Rows of run S2, worst over the
+balun, filters, buffers, mixers and followers are open loop. Rows of run S4, worst over the
 corners they run at:
 
 | row | bench | limit | worst | where |
@@ -285,23 +295,25 @@ rise 0.1 to 0.25 V and kick the LO buffers' sink gate nodes through the sinks' C
 those filters keeps its corner (near 2 MHz) with three times the capacitance behind a third of
 the resistance, so the kick is a third as large and the records are settled ones. The
 settling bench runs the sideband deck on to 480 ns and compares its 30 ns record with the one
-that starts 400 ns later, tone by tone (run S2, transistors):
+that starts 400 ns later, tone by tone (run S4, transistors). The rows run at ff_cold too,
+where CIM3 is worst:
 
 | corner | LO | image change (dBc) | CIM3 change (dBc) | wanted sideband change (dB) |
 |---|---|---|---|---|
-| tt | 0.6 GHz | -81.2 | -77.3 | 0.001 |
-| tt | 1.8 GHz | -69.3 | -70.6 | 0.000 |
-| ss_hot | 0.6 GHz | -76.5 | -77.1 | 0.002 |
-| ss_hot | 1.8 GHz | -72.6 | -70.2 | 0.016 |
-| ff_hot | 0.6 GHz | -90.9 | -86.3 | 0.008 |
-| ff_hot | 1.8 GHz | -71.9 | -80.3 | 0.011 |
+| tt | 0.6 GHz | -81.8 | -78.5 | 0.002 |
+| tt | 1.8 GHz | -69.9 | -69.2 | 0.006 |
+| ss_hot | 0.6 GHz | -77.8 | -77.3 | 0.004 |
+| ss_hot | 1.8 GHz | -71.9 | -69.0 | 0.021 |
+| ff_hot | 0.6 GHz | -81.3 | -84.9 | 0.008 |
+| ff_hot | 1.8 GHz | -71.2 | -78.2 | 0.013 |
+| ff_cold | 0.6 GHz | -72.2 | -79.4 | 0.002 |
+| ff_cold | 1.8 GHz | -66.2 | -71.7 | 0.003 |
 | limit | | -66 | -65 | 0.05 |
 
 The changes are phasor differences relative to the late wanted sideband. The limits hold a
 -42 dBc image and a -40 dBc CIM3 to 0.5 dB. Images far below that, such as the 73 to 74 dBc
 at tt near 1 GHz, still move at that level, which is why the model bench takes its records
-after 230 ns. S2 ran this bench at a 4 ps step; it now runs at 8 ps, which moved its figures
-by under 0.2 dB (tt and ss_hot at 1.8 GHz).
+after 230 ns. The image at ff_cold and 1.8 GHz keeps only 0.2 dB of margin.
 
 ### Power-down and turn-on
 
@@ -311,12 +323,12 @@ start-up disabled, and the references' PMOS gates are pulled to vdd. The bench c
 flows into ibias and on to vss inside the bias block. The turn-on bench holds en low for
 300 ns with the LO, the baseband and the bench current running, averages the macro's own
 supply current over the last 100 ns, then raises en with a 1 ns edge through 1 kohm and
-records the output for 1.3 us (run S2, transistors, 1.8 GHz):
+records the output for 1.3 us (run S4, transistors, 1.8 GHz):
 
 | figure | ss_cold | ff_hot | limit |
 |---|---|---|---|
-| supply current with en low, from a transient (uA) | 0.02 | 1.63 | 10, at ff_hot |
-| turn-on time (ns) | 860 | 715 | 1000 |
+| supply current with en low, from a transient (uA) | | 1.61 | 10, at ff_hot |
+| turn-on time (ns) | 850 | 695 | 1000 |
 | turn-on aim (ns) | missed | missed | 200 (stretch) |
 
 The turn-on time runs from en rising until every later 50 ns record has its wanted sideband
@@ -326,10 +338,9 @@ current, the constant-gm core starts, and the vdd/R loop amplifiers slew their P
 from vdd. The wanted sideband is within 0.1 dB some 750 ns after en, and the image then
 settles with the LO buffers' sink filters, whose time constant near 90 ns the LO kick needs.
 The 200 ns aim would need a faster start of the references and a boost of the line currents
-during turn-on, which this design does not have. The turn-on bench runs at 1.8 GHz only. S2
-ran it at a 10 ps step; it now runs at 20 ps, which gave the same turn-on times and 1.61 uA
-at ff_hot. An
-open en is held low by the weak pull-down, so the macro powers down.
+during turn-on, which this design does not have. The turn-on bench runs at 1.8 GHz only, and
+its current with en low is a row at ff_hot only (0.02 uA at ss_cold in S2). An open en is
+held low by the weak pull-down, so the macro powers down.
 
 ## LO leakage trim
 
@@ -345,8 +356,8 @@ Sign and 6-bit magnitude a path (-63 to +63), binary-weighted NMOS sinks of 1 to
 (W = 1 um, L = 4.5 um a unit) on the DAC's own gate filter (42 kohm and 1 pF from the mixer's
 vdd/R line), each steered by two minimum NMOS switches. Positive codes draw from `com_p`. The
 trim_dac bench sweeps each path's code at DC and refers it to the baseband input by the
-common sources' differential voltage against that of a 1 mV baseband step (run S3,
-transistors):
+common sources' differential voltage against that of a 1 mV baseband step (run S4,
+transistors, the DAC as its schematic):
 
 | corner | range (mV) | largest step (mV) | smallest step, share of mean | half a step in both paths (dBc) |
 |---|---|---|---|---|
@@ -359,8 +370,8 @@ transistors):
 
 The half-step figure is the LO leakage that half of the largest step leaves in both paths at
 once, by the model's relation between offset and leakage, so it is a model figure on measured
-steps. Over the 16 mismatch samples at tt the smallest step of either path is 0.49 or more of the
-mean step (worst sample 10), so the DAC is monotonic in every sample. The
+steps. Over the 16 mismatch samples at tt the smallest step of either path is 0.59 or more of the
+mean step (worst sample 15), so the DAC is monotonic in every sample. The
 co-simulation bench (register in Icarus under ngspice, switch lines through bridges with
 200 ps edges) reads 1.03 uA a unit and 65.0 (I) and 65.0 (Q) uA at full scale at tt, nothing at zero
 code, and the right bit order and sign in both paths.
@@ -380,55 +391,67 @@ chain rises 0.3 to 0.4 dB at full code and the total is unchanged.
 ### Search and hold
 
 The trim bench searches as a radio's calibration would, once for each of the 16 mismatch
-samples at tt (run S3, transistors). Each simulator run sets its codes from the start and
-reads the leakage in a window of whole LO periods with the baseband at its common mode. The
-leakage is given in dBc of the wanted sideband of a 10 ns window of a 100 MHz baseband, which
-reads 0.1 to 0.2 dB below the 20 MHz sideband deck. Leakage in dBc, codes as I, Q:
+samples at tt (run S4, transistors, with the drawn mixers). Each simulator run sets its
+codes from the start and reads the leakage in a window of whole LO periods with the baseband
+at its common mode. The leakage is given in dBc of the wanted sideband of a 10 ns window of
+a 100 MHz baseband, which reads 0.1 to 0.2 dB below the 20 MHz sideband deck. Leakage in
+dBc, codes as I, Q:
 
 | sample | 1.8 GHz before | after | codes | runs | 0.6 GHz before | after | codes | runs |
 |---|---|---|---|---|---|---|---|---|
-| 1 | -41.9 | -69.8 | 5, -12 | 6 | -42.0 | -73.5 | 1, -14 | 5 |
-| 2 | -45.8 | -67.4 | 8, 2 | 5 | -46.2 | -71.7 | 9, 1 | 5 |
-| 3 | -59.1 | -70.2 | 0, 1 | 6 | -60.2 | -69.4 | 1, 2 | 5 |
-| 4 | -43.0 | -77.0 | 0, 11 | 6 | -42.8 | -72.4 | 4, 12 | 5 |
-| 5 | -54.7 | -67.0 | 0, 3 | 5 | -55.0 | -72.4 | 1, 3 | 5 |
-| 6 | -41.4 | -72.2 | -10, -10 | 6 | -41.5 | -83.3 | -13, -9 | 5 |
-| 7 | -55.0 | -66.3 | -2, 0 | 6 | -54.5 | -79.1 | -3, 1 | 5 |
-| 8 | -52.3 | -77.5 | -4, 0 | 6 | -51.9 | -69.5 | -5, 1 | 5 |
-| 9 | -45.3 | -66.2 | -10, -1 | 4 | -45.3 | -76.1 | -10, 0 | 5 |
-| 10 | -42.2 | -68.4 | -11, 8 | 4 | -42.2 | -78.1 | -11, 10 | 5 |
-| 11 | -43.0 | -65.8 | 8, 10 | 4 | -43.0 | -68.5 | 10, 9 | 5 |
-| 12 | -49.0 | -66.1 | 2, -6 | 4 | -49.1 | -68.8 | 0, -7 | 5 |
-| 13 | -44.8 | -65.2 | 9, 2 | 5 | -44.3 | -69.6 | 12, 0 | 5 |
-| 14 | -46.6 | -80.7 | 5, -5 | 5 | -47.2 | -71.4 | 3, -7 | 5 |
-| 15 | -47.7 | -71.8 | -5, -4 | 5 | -47.3 | -72.6 | -7, -4 | 5 |
-| 16 | -41.4 | -69.4 | 12, 9 | 5 | -41.5 | -66.8 | 14, 7 | 5 |
+| 1 | -44.3 | -69.7 | 1, -9 | 8 | -44.1 | -77.0 | -2, -11 | 6 |
+| 2 | -41.6 | -71.6 | -12, -9 | 5 | -41.4 | -71.1 | -14, -7 | 5 |
+| 3 | -43.3 | -66.5 | 2, 12 | 4 | -43.6 | -71.0 | 5, 11 | 5 |
+| 4 | -50.2 | -65.7 | 4, -1 | 8 | -49.2 | -69.5 | 4, -4 | 5 |
+| 5 | -44.6 | -65.0 | -1, 6 | 8 | -43.9 | -67.7 | 6, 9 | 6 |
+| 6 | -53.6 | -59.7 | 3, -1 | 8 | -53.1 | -76.5 | 1, -3 | 5 |
+| 7 | -40.5 | -58.7 | -2, -14 | 8 | -40.0 | -80.7 | -10, -14 | 5 |
+| 8 | -40.4 | -57.2 | 20, -5 | 8 | -40.5 | -65.5 | 14, -7 | 5 |
+| 9 | -41.4 | -56.6 | 12, 4 | 8 | -41.4 | -75.8 | 14, 1 | 6 |
+| 10 | -50.9 | -66.5 | 2, -2 | 8 | -50.2 | -68.1 | 2, -5 | 6 |
+| 11 | -45.8 | -63.8 | -5, 5 | 8 | -46.1 | -70.4 | -1, 8 | 5 |
+| 12 | -42.4 | -72.5 | 5, 13 | 8 | -42.1 | -65.9 | 9, 9 | 5 |
+| 13 | -46.4 | -71.1 | 8, -4 | 4 | -45.7 | -84.1 | 8, -5 | 5 |
+| 14 | -40.7 | -61.7 | -17, 12 | 8 | -40.8 | -73.4 | -12, 11 | 5 |
+| 15 | -49.7 | -62.6 | -4, 0 | 8 | -49.6 | -66.0 | -5, 2 | 5 |
+| 16 | -64.0 | -59.0 | 0, -1 | 7 | -67.0 | -67.0 | 0, 0 | 7 |
 
-Untrimmed, the worst sample leaks -41.4 dBc. Trimmed, every sample is at -65.2 dBc or better at both LOs (worst: sample 13 at 1.8 GHz), against the -55 dBc limit and the -60 dBc aim. A search probes with three runs and stops at -65 dBc, and no search took more than 6 runs (limit 8). A sample costs 11 to 13 simulator runs in all.
+Untrimmed, the worst sample leaks -40.4 dBc. Trimmed, every sample is at -56.6 dBc or better
+at both LOs (worst: sample 9 at 1.8 GHz), against the -55 dBc limit, and five samples miss
+the -60 dBc aim at 1.8 GHz. A search probes with three runs and stops at -65 dBc, and 12 of
+the 16 searches at 1.8 GHz stopped at the 8-run limit. Sample 16 ends 5 dB above its start
+codes' figure at 1.8 GHz, which the search, keeping its best run, should not allow; the
+cause is not known yet. A sample costs 11 to 16 simulator runs in all. In S3, with the
+mixers as their schematic, every sample reached -65.2 dBc or better in at most 6 runs.
 
 The codes found at 1.8 GHz and 27 C are then held at 0.6 GHz and at -40 and 85 C:
 
 | sample | held at 0.6 GHz | held at -40 C | held at 85 C |
 |---|---|---|---|
-| 1 | -51.8 | -60.2 | -62.7 |
-| 2 | -60.0 | -63.0 | -70.9 |
-| 3 | -65.9 | -69.3 | -70.7 |
-| 4 | -52.2 | -65.6 | -69.4 |
-| 5 | -61.9 | -63.2 | -60.5 |
-| 6 | -55.9 | -61.4 | -62.4 |
-| 7 | -61.0 | -64.3 | -67.3 |
-| 8 | -64.6 | -69.4 | -69.0 |
-| 9 | -63.9 | -66.2 | -59.4 |
-| 10 | -59.0 | -70.2 | -62.0 |
-| 11 | -61.0 | -68.5 | -59.2 |
-| 12 | -60.3 | -64.5 | -62.5 |
-| 13 | -54.7 | -58.1 | -77.1 |
-| 14 | -56.5 | -57.9 | -63.2 |
-| 15 | -59.4 | -59.9 | -70.1 |
-| 16 | -55.1 | -58.9 | -68.9 |
+| 1 | -53.1 | -66.0 | -68.4 |
+| 2 | -56.2 | -58.4 | -64.0 |
+| 3 | -55.3 | -67.4 | -61.8 |
+| 4 | -54.9 | -56.0 | -71.9 |
+| 5 | -47.5 | -55.8 | -67.7 |
+| 6 | -56.3 | -66.0 | -57.6 |
+| 7 | -46.7 | -51.4 | -63.7 |
+| 8 | -49.3 | -60.5 | -57.5 |
+| 9 | -54.0 | -54.3 | -55.5 |
+| 10 | -56.1 | -58.5 | -63.8 |
+| 11 | -50.7 | -56.8 | -60.5 |
+| 12 | -50.4 | -59.8 | -60.5 |
+| 13 | -61.8 | -64.6 | -62.2 |
+| 14 | -51.9 | -62.3 | -59.8 |
+| 15 | -58.6 | -58.9 | -65.2 |
+| 16 | -59.1 | -56.8 | -60.4 |
 | limit | -50 | -50 | -50 |
 
-The worst held figures are -51.8 dBc at 0.6 GHz (sample 1), -57.9 dBc at -40 C (sample 14) and -59.2 dBc at 85 C (sample 11), against the -50 dBc limit. Over the band the best codes move by a few steps, because the LO path's feedthrough and the buffers' phase differ between the two filters. At -40 C the sinks' gm and so their offset current rise, while the DAC follows vdd/R.
+The worst held figures are -46.7 dBc at 0.6 GHz (sample 7, and -47.5 and -49.3 dBc in
+samples 5 and 8), -51.4 dBc at -40 C (sample 7) and -55.5 dBc at 85 C (sample 9), against
+the -50 dBc limit, so the hold over the band is open (README). With the drawn mixers the
+best codes at 0.6 and 1.8 GHz lie up to 8 steps apart (sample 7: -10 against -2 in I),
+against a few steps with the schematic mixers in S3. At -40 C the sinks' gm and so their
+offset current rise, while the DAC follows vdd/R.
 
 ### Register
 
@@ -455,7 +478,7 @@ The register has a self-checking Icarus testbench against a reference model (wri
 read-back, frames cut short, back-to-back frames, codes at both ends, unknown addresses and
 2000 random frames) and a reset test that fails on any unknown output. The kit's stock
 OpenROAD flow takes it to a routed sky130hd block with slow (ss, 100 C, 1.60 V) and fast
-(ff, -40 C, 1.95 V) corners and a 5% derate (run S3):
+(ff, -40 C, 1.95 V) corners and a 5% derate (run S4):
 
 | figure | slow | fast | limit |
 |---|---|---|---|
@@ -465,14 +488,94 @@ OpenROAD flow takes it to a routed sky130hd block with slow (ss, 100 C, 1.60 V) 
 
 The testbench made 357885 checks with 0 failures and 0 unknown outputs after reset. Flow figures beyond slack: cell_count = 269, cell_area_um2 = 2531.18.
 
+## Layout
+
+Two blocks are drawn: the quadrature generator, and the mixer with its trim DAC, one cell
+that serves as mixer I and as mixer Q. Each is drawn by one short Magic script from the
+kit's device generators (`layout/qgen.tcl`, `layout/mixer.tcl`). `make layout` draws both,
+extracts the mixer with capacitance only and merges its parallel fingers on the same four
+nets into one instance each (`proquad/extracted.py`), and every run of the sign-off
+simulates both extractions inside the whole modulator. The balun, the LO buffers, the
+output stage and the bias block are schematics with estimated wire loads, and the routes
+between blocks are estimates kept once in `circuits/routes.spice`.
+
+| cell | area (um2) | DRC | LVS | own sign-off |
+|---|---|---|---|---|
+| qgen | 65,340 | 0 errors | match | `signoff/qgen.toml`, SIGNOFF PASS (S4) |
+| mixer | 11,067 | 0 errors | match | `signoff/mixer.toml`, SIGNOFF PASS (S4) |
+
+### Mixer
+
+![mixer layout](mixer_layout.png)
+
+The drawing keeps the two halves of the double-balanced mixer alike, because the LO
+leakage cancels only while the cell maps onto itself when com_p and com_n are exchanged
+together with the two gates, the two baseband inputs and the two sources, the IF nodes
+staying where they are.
+
+- Baseband pair (56 fingers a side, W = 5 um, L = 0.25 um): the units of the two halves
+  alternate in a checkerboard over two rows, and a dummy unit closes each row. Both rows
+  carry their buses in the same order, and vss strips in metal2 and metal3 screen the
+  array's top and bottom edges from the couplers, the gate bias and the degeneration.
+- Baseband sinks (100 units a side): one fingered device a row, the drains alternating
+  between the two sinks and swapping order on the inner rows, so both sinks share one
+  centroid. The end fingers are dummies tied to vss.
+- Quad (four devices of 8 fingers): two rows, row B being row A turned through 180 degrees
+  with com_p and com_n exchanged, and the gates too. Each common source then gets one end
+  diffusion.
+- The IF pair runs on the cell's axis in metal4 to the top edge. The LO gate bars cross it
+  at right angles, and metal3 vss shields lie between the gate bars and the IF trunks.
+- Trim DAC: the switches sit in a column beside the pair array, next to the common-node
+  buses they steer into, and the DAC lines keep 2 um from the bb_n trunk.
+
+The mixer's own row, its LO leakage with both mixers on the shared load and no mismatch,
+is at most -60 dBc at every corner at 0.6 and 1.8 GHz: -62.7 dBc at worst (tt, 1.8 GHz) and
+-68.7 dBc or better at 0.6 GHz in S4. The first drawing gave -48.6 dBc at tt and 1.8 GHz,
+and the design notes give the couplings that made it. Its locked CIM3 is -39.1 dBc at worst
+(ff_cold, 1.8 GHz, limit -35), and its headroom rows keep 0.023 V or more.
+
+### Wire drops
+
+The extraction holds no wire resistance, so every DC net of the mixer that carries more
+than 0.1 mA is sized by arithmetic for at most 5 mV of drop. The sheet values are those of
+the kit's Magic technology file (metal1 and metal2 0.125 ohm/sq, metal3 and metal4
+0.047 ohm/sq, via1 4.5 ohm a cut, via2 and via3 3.41 ohm a cut). The currents are those of
+the mixer bench at tt and at ff_cold, where they are largest: the pair carries 1.93 and
+2.51 mA a side, 3.12 and 4.03 mA at the crest of the baseband, and the degeneration 1.14
+and 1.44 mA at the crest. Each drop is along the worst path, from the farthest finger to
+the point where the net leaves the cell or meets its partner.
+
+| net | worst path | resistance (ohm) | DC, tt / ff_cold (mV) | crest, tt / ff_cold (mV) |
+|---|---|---|---|---|
+| src_n | far pair strip, metal2 bus, via2 and via3 tap, metal4 trunk, far sink drain | 1.00 on the pair current, 0.28 on the sink current | 2.46 / 3.21 | 3.67 / 4.74 |
+| src_n | the same, then via3 array, metal3 strap and via arrays to the far degeneration end | 0.23 more, on the degeneration current | no DC | 3.38 / 4.36 |
+| src_p | far sink drain | 0.88 on the pair current, 0.33 on the sink current | 2.34 / 3.05 | 3.41 / 4.42 |
+| if_p, if_n | far quad strip, bus, via2 and via3 tap, metal4 trunk to the top edge | 1.07 | 2.05 / 2.68 | 3.32 / 4.29 |
+| com_p, com_n | far quad strip, metal2 and metal3 strap, via3, metal4 trunk, pair bus | 1.22 | 2.35 / 3.05 | 3.79 / 4.90 |
+| vss | end source strip of the sink rows, metal2, via2 and via3, metal4 trunk, metal3 rail | 0.81 | 3.13 / 4.09 | 3.44 / 4.52 |
+
+The generators' own 0.23 um metal1 finger strips are left out. They add a few tenths of a
+millivolt, which puts src_n at about 5.0 mV at the crest at ff_cold. The DAC's nets carry
+47 uA or less and the gate and bias nets no DC current.
+
+### Quadrature generator
+
+The generator's filter rows follow the phase ring (0, 90, 180 and 270 degrees in the order
+0 1 1 2 2 3 3 0, with grounded dummies at the row ends), so every phase has the same
+neighbours. Its own row holds the I/Q phase error of its drawn outputs within 0.1 degree at
+every corner and test LO (`phase_balance`, S4).
+
+![quadrature generator layout](qgen_layout.png)
+
 ## Plots
 
 Made by `make plots` (`proquad/plots.py`) from the M1 and M2 tables and the sideband runs of
-P1, and by `make layout-png` from the drawn generator. M1, M2 and P1 were made on the design
-before the settling and power-down change (commit 94c06a4) and have not been made again.
-Between the two designs the output and CIM3 at the test LOs moved by 0.5 dB or less, and the
-image rejection by up to 4 dB (tt, 1.0 GHz: -64.4 dBc then, -68.5 dBc in S2), because the
-earlier 30 ns records were not settled.
+P1, and by `make layout-png` from the drawn blocks (section "Layout"). M1, M2 and P1 were
+made on the design before the settling and power-down change (commit 94c06a4), with every
+block but the generator as its schematic and the earlier output stage, and have not been
+made again. Against S4 the output at the test LOs is now about 2 dB higher, and the image
+rejection at tt near 1 GHz about 18 dB lower (section "Performance"), so the plots show the
+shape over the band, not today's figures.
 
 Image rejection and upper sideband over the band, the model (lines, run M1) with the
 transistors at the four test LOs (circles, run P1), at every corner:
@@ -489,19 +592,17 @@ Image rejection of the 200 mismatch draws at 0.6 and 1.8 GHz (run M2, model):
 
 ![IRR histogram](plot_histogram.png)
 
-The drawn quadrature generator (`make layout-png`):
-
-![quadrature generator layout](qgen_layout.png)
-
 ## Runs
 
 | run | what | source | command |
 |---|---|---|---|
+| S4 | every row of the sign-off at the five corners, 16 mismatch samples at tt, the model, settling, turn-on, trim and register rows, and the own sign-offs of the quadrature generator and the mixer | transistors (the quadrature generator and both mixers extracted from their layouts, every other block its schematic), the model in the model bench, Icarus and OpenROAD for the register | `.ci/run` on a clean clone of commit a0005c8 (SIGNOFF PASS for the generator and for the mixer, SIGNOFF FAIL for the whole modulator on two own rows now open in `signoff/pending`), 75.8 minutes on this machine |
+| X2 | each bench at six crossings of the specification's ranges, with the drawn generator and mixers | transistors | `make crossings` (`python3 -m proquad.crossings --jobs 6`) at commit 660300c, in [crossings.rst](crossings.rst) |
 | S3 | every row of the sign-off with the trim DACs at zero code, the trim DAC, trim search, co-simulation, register testbench and flow rows | transistors (schematic, extracted quadrature generator), the model in the model bench, Icarus and OpenROAD for the register | `.ci/run` on a clean clone of commit 195c10c (SIGNOFF OPEN, only the out-of-reach own row open, and SIGNOFF PASS for the quadrature generator), 64 minutes on this machine |
 | N3 | output noise floor at tt with both trim codes at 63 | `.noise` estimate of the transistors | `make noise-trim` (`python3 -m proquad.noise --table --code 63`), commit in [noise_trim.rst](noise_trim.rst) |
 | S2 | every row of the sign-off at the five corners, 16 mismatch samples at tt, the model bench at tt, the settling and turn-on benches, and the quadrature generator's own sign-off | transistors (schematic, extracted quadrature generator), and the model in the model bench | `make layout`, then `signoff run signoff/proquad.toml` (SIGNOFF OPEN, only the out-of-reach own row open) and `signoff run signoff/qgen.toml` (SIGNOFF PASS) on a clean clone of commit 44fb916 |
 | B1 | baseband common mode and amplitude at the five corners, 90 sideband runs | transistors | `make bb-range` (`python3 -m proquad.bb_range`), commit in [bb_range.rst](bb_range.rst) |
-| X1 | each bench at six crossings of the specification's ranges | transistors | `make crossings` (`python3 -m proquad.crossings`), commit in [crossings.rst](crossings.rst) |
+| X1 | each bench at six crossings of the specification's ranges, before the drawn mixers | transistors | `make crossings` (`python3 -m proquad.crossings`) at commit fd19b0c, since replaced by X2 |
 | N2 | output noise floor at tt, remade with the trim DACs at zero code | `.noise` estimate of the transistors | `make noise` (`python3 -m proquad.noise --table`), commit in [noise.rst](noise.rst) |
 | L1 | LO drive range, 70 sideband runs | transistors | `make lo-range` (`python3 -m proquad.lo_range`), commit in [lo_range.rst](lo_range.rst) |
 | M1 | the model every 50 MHz at the five corners | model, fitted from transistor block benches | `make sweep` (`python3 -m proquad.sweep sweep --jobs 6`) on the working tree that was committed as 94c06a4, table rewritten with `--reuse` |
