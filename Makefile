@@ -81,8 +81,8 @@ layout:
 
 # $PYTHON_EXE is the interpreter with KLayout's module
 layout-png: layout
-	$(PYTHON_EXE) layout/qgen_png.py
-	$(PYTHON_EXE) layout/mixer_png.py
+	$(PYTHON_EXE) layout/layout_png.py qgen
+	$(PYTHON_EXE) layout/layout_png.py mixer
 
 signoff: layout
 	signoff run $(CONFIG)
