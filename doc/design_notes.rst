@@ -506,8 +506,11 @@ Layout of the quadrature generator
   0.029 V in S3. At the six crossings it fell by 1.3 to 2.0 mV at 1.8 GHz (X1 against X2).
   One ``signoff sim`` of the LO chain bench at ff_hot and 1.8 GHz gave 0.0279 V with the
   mixer as its schematic and at a 4 ps step too, and 0.039 V with the generator as its
-  schematic, so the drawn generator's outputs lose about 28% there. The row is open
-  (``signoff/pending``) with no attempt made yet. The outputs' wiring and screens are the
+  schematic, so the drawn generator's outputs lose about 28% there. The extraction of the
+  drawing before and after the mend (``signoff extract`` of both, capacitance only) gives
+  57 to 59 fF on each output before and 67 fF after, most of it to vss from the new
+  screens, and 6 to 8 fF more on each filter node. The row is open (``signoff/pending``)
+  with no attempt made yet. The screens beside the outputs and the filter nodes are the
   first place to look.
 
 Layout of the mixer
