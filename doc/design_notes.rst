@@ -575,5 +575,5 @@ Layout of the mixer
   The searches got harder too: 12 of the 16 at 1.8 GHz stopped at the 8-run limit, the
   worst trimmed sample reached only -56.6 dBc (-65.2 dBc in S3), and sample 16 ended at
   -59.0 dBc after starting at -64.0 dBc, which a search that keeps its best run should
-  not give. Note that the mismatch samples are not the same draws as in S3, because the
-  extracted netlist names its devices differently.
+  not give. Note that the mismatch samples are not the same draws as in S3 (each sample's
+  untrimmed leakage and DAC steps differ), so the samples cannot be compared one by one.
