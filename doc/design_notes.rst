@@ -509,9 +509,32 @@ Layout of the quadrature generator
   schematic, so the drawn generator's outputs lose about 28% there. The extraction of the
   drawing before and after the mend (``signoff extract`` of both, capacitance only) gives
   57 to 59 fF on each output before and 67 fF after, most of it to vss from the new
-  screens, and 6 to 8 fF more on each filter node. The row is open (``signoff/pending``)
-  with no attempt made yet. The screens beside the outputs and the filter nodes are the
-  first place to look.
+  screens, and 6 to 8 fF more on each filter node. Three trial drawings, each with zero
+  DRC errors and an LVS match, were run on the LO chain bench at ff_hot and 1.8 GHz and on
+  the generator's bench at a few corners. None has landed, because none has been through
+  a whole sign-off yet, so the row stays open (``signoff/pending``).
+
+  1. Screens narrowed to 0.14 um and moved from a 1.0 to a 1.6 um pitch: outputs 55.5 fF,
+     0.0289 V, phase error -0.011 and -0.020 degree (tt and ff_hot, 1.1 GHz). On the way,
+     a via centred on a half grid step came out as a 0.275 um via2 with no cut, which left
+     the output bias resistor's vcm ends open in LVS. Every cut is now snapped to the grid
+     in that drawing.
+  2. Drops to the filter tracks stop at their own track, four from each side, and the
+     output drops at the last screen: outputs 52.9 fF, 0.0293 V, phase error -0.023 and
+     -0.036 degree. 270 and 0 degrees now couple about 0.1 fF less than the other pairs.
+  3. Each channel has its own screen pitch (1.3 to 2.0 um) and the drops to the second
+     stage's tracks stop at the last screen: outputs 51.6 fF, 0.0294 V, phase error
+     within -0.039 degree at ff_hot, ff_cold, tt, ss_hot and ss_cold where run, area
+     72,268 um2.
+
+  So 15 fF less on each output gives only 1.5 mV. Most of the 28% lost against the
+  schematic lies elsewhere, for example on the filter input nodes, which carry about
+  131 fF each. The output tracks run about 335 um to the output bias resistor at the far
+  end, and moving that resistor into the band gap would shorten them by about 100 um. In
+  one of those runs the generator's bench printed exactly 0 degree and -142 dBc at tt and
+  1.0 GHz, where a plain Fourier sum of the same record gave about 0.007 degree. The bench
+  gives 0.0039 degree there on the landed drawing. That measurement has not been looked
+  into.
 
 Layout of the mixer
 -------------------
