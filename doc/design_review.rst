@@ -602,7 +602,7 @@ stage, and D8 waits for the drawn core.
        step. Each comparison is in the design notes (section "Benches"): no row moved by
        more than 0.015 dB, 0.0042 degree or 1 mV. The mixer bench stays at 4 ps, where
        8 ps moved its CIM3 by 0.096 dB and its leakage by 0.35 dB. The cut was not
-       enough: CI on a clean clone took 75.8 minutes in S4 against 64 minutes in S3, so
+       enough: CI on a clean clone took 75.8 minutes in S4 (76.4 in S5) against 64 minutes in S3, so
        this case stays open.
      - CI time on a clean clone, in the README (S4).
    * - E1

@@ -80,6 +80,9 @@ own LO leakage row without mismatch -62.7 dBc at worst (tt, 1.8 GHz, limit -60).
 `signoff/proquad.toml` ended SIGNOFF FAIL in S4, on two own rows that the drawn blocks
 lost: the trim's hold over the band and the LO at the buffer inputs. Both are now open in
 `signoff/pending` with their figures, beside the out-of-reach LO swing at the filter input.
+The same CI on a clean clone of ce2c30b, with the two rows listed (S5), gave every figure of
+S4 again to the last digit and ended SIGNOFF OPEN for the whole modulator and SIGNOFF PASS
+for the generator and the mixer, in 76.4 minutes.
 
 The benches carry the project's own rows, taken from the plan's budgets and the design
 reviews (same run, worst over the corners or samples each runs at).
@@ -381,8 +384,8 @@ fault on the model aims at the short model_fit bench (the fit alone, at 30 ns an
 The settling bench runs 480 ns and the turn-on bench 1.6 us. A trim sample runs six to nine
 short transients of the whole modulator, two at a time where they are independent.
 
-CI on a clean clone of a0005c8 took 75.8 minutes on this machine (S4), against 64 minutes
-for 195c10c (S3), and over the 25 minute target. The bench work was cut where no row moved
+CI on a clean clone of a0005c8 took 75.8 minutes on this machine (S4), and 76.4 minutes for
+ce2c30b (S5), against 64 minutes for 195c10c (S3), and over the 25 minute target. The bench work was cut where no row moved
 (KLU in the transient decks and an 8 ps step in the LO chain deck, design notes), but the
 drawn mixer added its own sign-off, the settling rows now also run at ff_cold, and the
 extracted decks run slower, so the cut did not pay for the new work. This machine runs one

@@ -597,6 +597,7 @@ Image rejection of the 200 mismatch draws at 0.6 and 1.8 GHz (run M2, model):
 | run | what | source | command |
 |---|---|---|---|
 | S4 | every row of the sign-off at the five corners, 16 mismatch samples at tt, the model, settling, turn-on, trim and register rows, and the own sign-offs of the quadrature generator and the mixer | transistors (the quadrature generator and both mixers extracted from their layouts, every other block its schematic), the model in the model bench, Icarus and OpenROAD for the register | `.ci/run` on a clean clone of commit a0005c8 (SIGNOFF PASS for the generator and for the mixer, SIGNOFF FAIL for the whole modulator on two own rows now open in `signoff/pending`), 75.8 minutes on this machine |
+| S5 | the same as S4, with the two lost own rows listed in `signoff/pending` | as S4 | `.ci/run` on a clean clone of commit ce2c30b: every figure as in S4, SIGNOFF OPEN for the whole modulator and SIGNOFF PASS for the generator and the mixer, 76.4 minutes |
 | X2 | each bench at six crossings of the specification's ranges, with the drawn generator and mixers | transistors | `make crossings` (`python3 -m proquad.crossings --jobs 6`) at commit 660300c, in [crossings.rst](crossings.rst) |
 | S3 | every row of the sign-off with the trim DACs at zero code, the trim DAC, trim search, co-simulation, register testbench and flow rows | transistors (schematic, extracted quadrature generator), the model in the model bench, Icarus and OpenROAD for the register | `.ci/run` on a clean clone of commit 195c10c (SIGNOFF OPEN, only the out-of-reach own row open, and SIGNOFF PASS for the quadrature generator), 64 minutes on this machine |
 | N3 | output noise floor at tt with both trim codes at 63 | `.noise` estimate of the transistors | `make noise-trim` (`python3 -m proquad.noise --table --code 63`), commit in [noise_trim.rst](noise_trim.rst) |
