@@ -248,7 +248,12 @@ module trim_register_reset_tb;
     localparam real HALF = 25.0;
     localparam int PRINT_LIMIT = 20;
 
-    logic sclk, sdi, csb, rst_n;
+    // An idle controller holds these levels from before time zero, so no input has an edge
+    // at time zero for the register's clears to take as a reset.
+    logic sclk = 1'b0;
+    logic sdi = 1'b0;
+    logic csb = 1'b1;
+    logic rst_n = 1'b1;
     wire sdo;
     wire [5:0] trim_ip, trim_in, trim_qp, trim_qn;
 
@@ -300,12 +305,21 @@ module trim_register_reset_tb;
     endtask
 
     initial begin
-        // every input level under reset, with csb high and low
-        sclk = 1'b0;
-        sdi = 1'b0;
-        csb = 1'b1;
+        // reset pulse with csb idling high, then the first frame must be written
+        #(HALF);
+        rst_n = 1'b0;
+        #(HALF / 2);
+        check_outputs("in a reset pulse, csb high", 7'd0, 7'd0, 1'b0);
+        #(HALF / 2);
         rst_n = 1'b1;
         #(HALF);
+        check_outputs("after a reset pulse, csb high", 7'd0, 7'd0, 1'b0);
+        send({1'b0, 7'h00, 8'h47}, 16);
+        check_outputs("first frame after the pulse", 7'h47, 7'd0, 1'b0);
+        release_csb();
+        check_outputs("first frame ended", 7'h47, 7'd0, 1'b0);
+
+        // every input level under reset, with csb high and low
         rst_n = 1'b0;
         for (int levels = 0; levels < 8; levels++) begin
             #(HALF);
