@@ -7,7 +7,8 @@ export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(FLOW_FOLDER)/../rtl/trim_register.sv
 export SDC_FILE = $(FLOW_FOLDER)/trim_register.sdc
-export SYNTH_HDL_FRONTEND = slang
+# Yosys's own SystemVerilog reader: read_slang takes one asynchronous load per flop, and
+# the register's frame clears have two (rst_n and csb).
 
 # repair at both ends, not at the platform's typical corner alone
 LIBERTY_FOLDER = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib

@@ -76,10 +76,8 @@ def frame_end(index):
 def waveforms():
     """Breakpoints (time, level 0 or 1) of sclk, sdi, csb and rst_n for the whole run."""
     words, _ = frames()
-    # csb and rst_n start inactive and then take their idle and reset levels, because a clear
-    # that is already low at time zero has no edge for the RTL to see
     sclk, sdi = [(0.0, 0)], [(0.0, 0)]
-    csb = [(0.0, 0), (RESET_START / 2, 1)]
+    csb = [(0.0, 1)]
     rst_n = [(0.0, 1), (RESET_START, 0), (RESET_END, 1)]
     for index, (word, _) in enumerate(words):
         start = frame_start(index)

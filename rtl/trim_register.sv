@@ -1,7 +1,7 @@
 // Serial trim register of the LO leakage DACs. It holds one sign-and-magnitude code for the
 // I mixer (TRIM_I, address 0x00) and one for Q (TRIM_Q, 0x01), written and read by 16-bit
 // SPI mode 0 frames, and decodes each code into the p and n switch lines of its DAC. csb high
-// ends a frame and rst_n low clears both codes, both asynchronously.
+// ends a frame, and rst_n low clears both codes and the frame, both asynchronously.
 
 `timescale 1ns/1ps
 
@@ -27,10 +27,6 @@ module trim_register (
     logic        read_frame;
     logic [7:0]  read_word;
 
-    // Frame state is held in reset while csb is high.
-    logic frame_rst_n;
-    assign frame_rst_n = rst_n & ~csb;
-
     // the header is whole on the 8th rising edge, the frame on the 16th
     logic [7:0]  header;
     logic [15:0] frame;
@@ -45,9 +41,18 @@ module trim_register (
         endcase
     endfunction
 
+    // The frame state and sdo are cleared by rst_n low or csb high. Each has its own event and
+    // branch, so a reset pulse clears them while csb idles high, and synthesis still gives one
+    // level clear (rst_n & ~csb) on each flop.
+
     // shift in and count rising edges
-    always_ff @(posedge sclk or negedge frame_rst_n) begin
-        if (!frame_rst_n) begin
+    always_ff @(posedge sclk or negedge rst_n or posedge csb) begin
+        if (!rst_n) begin
+            count      <= 5'd0;
+            shift      <= 15'd0;
+            read_frame <= 1'b0;
+            read_word  <= 8'd0;
+        end else if (csb) begin
             count      <= 5'd0;
             shift      <= 15'd0;
             read_frame <= 1'b0;
@@ -77,8 +82,10 @@ module trim_register (
     end
 
     // read data out on falling edges 8 to 15
-    always_ff @(negedge sclk or negedge frame_rst_n) begin
-        if (!frame_rst_n)
+    always_ff @(negedge sclk or negedge rst_n or posedge csb) begin
+        if (!rst_n)
+            sdo <= 1'b0;
+        else if (csb)
             sdo <= 1'b0;
         else if (read_frame && count >= 5'd8 && count <= 5'd15)
             sdo <= read_word[3'd7 - count[2:0]];
