@@ -179,8 +179,25 @@ Failures met while building it:
 - The register then missed the first frame. ``rst_n`` and ``csb`` started at their reset and
   idle levels at time zero, so the asynchronous clears saw no edge and the frame counter
   stayed unknown until the first ``csb`` rising edge. In silicon the clear is a level. The
-  co-simulation stimulus now starts both inactive and takes them to their levels at 10 and
-  20 ns, as the logic testbench's reset test does.
+  co-simulation stimulus was made to start both inactive, which mended the bench but not the
+  register (next entry).
+- The same fault stayed in the RTL. The frame state and the ``sdo`` flop were cleared only on
+  a falling edge of ``rst_n & ~csb``, which is already low while ``csb`` is high, so a reset
+  pulse with ``csb`` idling high from before time zero left ``sdo`` and the frame counter
+  unknown, and the first frame (0x0047) wrote nothing. The reset test had passed because it
+  assigned its inputs at time zero, and the clear's step from x to 0 came after the flops
+  were waiting. The reset testbench now holds its inputs at their idle levels from before
+  time zero and pulses ``rst_n`` with ``csb`` high, and it failed the old register with 8
+  failures and 2 unknown outputs. The fix gives those flops ``rst_n`` and ``csb`` as two
+  events, each with its own branch. The first attempt wrote one condition
+  (``!rst_n || csb``), which read_slang and Yosys's own frontend both refuse, and read_slang
+  refuses two asynchronous loads in any form, so the flow now reads the RTL with Yosys's own
+  SystemVerilog frontend. That still makes one level clear on each flop. Yosys's
+  ``equiv_induct`` after ``async2sync`` proved the new RTL equal to the old as read_slang
+  read it (92 of 92 points), the flow's slack moved by 0.01 ns at most (269 to 266 cells,
+  flow bench on commit f0165f6), and the routed netlist passes both testbenches on the
+  kit's functional cell models (outside CI). The co-simulation now starts with ``csb`` high;
+  it passed with the old register as well, so it does not cover this case.
 - The first clean-clone CI run with the DAC (commit 5ea56de) failed ``trim_dac_monotonic`` in
   3 of 16 samples (smallest step -0.28 of the mean in sample 10). Those units were W = 0.5 um,
   L = 2.25 um (4.5% sigma), chosen for a quarter of the gate area before the DAC had its own

@@ -493,6 +493,12 @@ five faults.
      - The DAC's own gate filter has its corner near 1 MHz. The noise estimate is run at
        zero code and at full code in both paths.
      - ``make noise`` and ``make noise-trim`` (both codes at 63), 20 MHz from the LO.
+   * - T6
+     - Found later: with inputs idle from before time zero, a reset pulse with csb high left
+       sdo unknown and the first frame unwritten.
+     - low
+     - rst_n and csb clear the frame state in branches of their own.
+     - ``logic_failures``, ``logic_unknown_outputs``.
 
 Checked and found sound in that review: the range (8.1 to 9.8 mV, 6 to 8 sigma) and the
 step (0.129 to 0.156 mV, -68.7 to -70.4 dBc for half a step in both paths) at the five

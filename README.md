@@ -124,9 +124,12 @@ reviews (same run, worst over the corners or samples each runs at).
 | trim_hold | codes found at 1.8 GHz and 27 C held at 0.6 GHz, -40 C and 85 C, 16 samples | -50 dBc | -46.7, missed (open) | tt, sample 7 |
 | cosim_failures | DAC currents at five code pairs and the read-back, register in Icarus under ngspice | 0 | 0 | tt |
 | logic_failures, logic_unknown_outputs | register testbench failures, and unknown outputs after reset | 0 | 0, 0 | no corner |
-| flow_setup_slow, flow_setup_fast | worst setup and recovery slack of the routed register | 0 ns | 7.82, 9.20 | slow, fast |
+| flow_setup_slow, flow_setup_fast | worst setup and recovery slack of the routed register | 0 ns | 7.83, 9.20 | slow, fast |
 | flow_hold_slow, flow_hold_fast | worst hold and removal slack | 0 ns | 0.89, 0.24 | slow, fast |
 | flow_route_violations | violations left by the detailed router | 0 | 0 | routed |
+
+The logic and flow rows come from those two benches run alone on commit f0165f6, where the
+register's reset was mended. Every other figure of the table is S4's.
 
 The locked start-up and loop rows hold as well: the reference current 1 us after a 1 us or
 1 ms supply ramp and over a DC sweep of vdd is at least 0.9999 of its DC value, at 12.2 uA
@@ -221,12 +224,12 @@ and a 2 fF stub on each common source.
 
 The codes sit in a serial trim register (`rtl/trim_register.sv`), the macro's only logic,
 clocked by the pins `sclk`, `sdi`, `csb` and `sdo`, with an asynchronous active-low `rst_n`
-that clears both codes. The register decodes each code into the switch lines of its DAC
-(`trim_ip[5:0]`, `trim_in[5:0]` for I, `trim_qp[5:0]`, `trim_qn[5:0]` for Q), which are
-ports of the analog top level `proquad` and of each mixer. The register is static during a
-sideband record, so the decks drive those 24 lines from the parameters `code_i` and `code_q`
-(zero by default) through 1 kohm, as the band and `en` pins are driven
-(`benches/trim_drive.inc`).
+that clears both codes and ends any frame, at either level of `csb`. The register decodes
+each code into the switch lines of its DAC (`trim_ip[5:0]`, `trim_in[5:0]` for I,
+`trim_qp[5:0]`, `trim_qn[5:0]` for Q), which are ports of the analog top level `proquad` and
+of each mixer. The register is static during a sideband record, so the decks drive those 24
+lines from the parameters `code_i` and `code_q` (zero by default) through 1 kohm, as the
+band and `en` pins are driven (`benches/trim_drive.inc`).
 
 A frame is 16 bits, most significant first, sampled on the rising edge of `sclk` while `csb`
 is low (SPI mode 0): a read bit (1 reads), a 7-bit address and 8 bits of data. A write
@@ -299,7 +302,7 @@ block on sky130hd with slow and fast corners and a 5% derate (`make flow`, `proq
 | ibias | 100 uA sunk into the pin, constant over supply and temperature (not tracking a resistor); pin at about 0.75 V. It sets the balun and follower currents and the tails of the two vdd/R loops. The constant-gm and vdd/R lines are made on chip. |
 | sclk, sdi, csb | serial trim interface, CMOS level, SPI mode 0, sclk up to 20 MHz. csb high ends a frame. |
 | sdo | read-back, CMOS output, low while csb is high. |
-| rst_n | asynchronous reset of the trim register, active low. Both codes go to zero, which opens every DAC switch. |
+| rst_n | asynchronous reset of the trim register, active low. Both codes go to zero, which opens every DAC switch, and any frame ends with sdo low, at either level of csb. |
 
 The third-harmonic limit on lo_in follows from the filter. The RC-CR stage low-passes I and
 high-passes Q, so an LO harmonic reaches the two paths with different size and phase and becomes
@@ -327,7 +330,7 @@ which the top level and every bench that wires blocks itself include.
 | `out_buffer` | vdd vss if_p if_n out_p out_n nbias pwrdn | 9.85 mA (two push-pull sinks of 4.8 mA, 32 times a replica fed 150 uA, and 5 units of nbias for its mirror) |
 | `bias` | vdd vss ibias band en nbias ngm nswing nmix sel_lo sel_hi vcm qbias pwrdn | 0.63 mA (measured, bias bench at tt) |
 | `proquad` | vdd vss lo_in bb_ip bb_in bb_qp bb_qn band en out_p out_n ibias trim_ip[5:0] trim_in[5:0] trim_qp[5:0] trim_qn[5:0] | instances only |
-| `trim_register` (RTL) | sclk sdi csb rst_n sdo trim_ip[5:0] trim_in[5:0] trim_qp[5:0] trim_qn[5:0] | 269 sky130hd cells, 43 flip-flops |
+| `trim_register` (RTL) | sclk sdi csb rst_n sdo trim_ip[5:0] trim_in[5:0] trim_qp[5:0] trim_qn[5:0] | 266 sky130hd cells, 43 flip-flops (flow bench on commit f0165f6) |
 
 Two port lists differ from the plan. `qgen` and `mixer` have no vdd, because none of their
 devices uses it. `qgen` takes the two switch gate drives `sel_lo` and `sel_hi` in place of

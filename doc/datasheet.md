@@ -76,7 +76,7 @@ at the specification's 300 mV.
 | ibias | bench current, pin at about 0.75 V when running. It sets the balun and follower currents and the tails of the two vdd/R loops. With en low it flows to vss through the bias block. |
 | sclk, sdi, csb | serial trim interface, CMOS level, SPI mode 0, 16-bit frames, sclk timed at 20 MHz (section "LO leakage trim") |
 | sdo | read-back, CMOS output, low while csb is high |
-| rst_n | asynchronous reset of the trim register, active low, both codes to zero |
+| rst_n | asynchronous reset of the trim register, active low, both codes to zero and any frame ended, at either level of csb |
 
 Output common mode, the mean of out_p and out_n over the sideband bench's record at 0 dBm LO
 and 0.6 GHz (run S4, transistors, within 3 mV at every test LO):
@@ -472,21 +472,26 @@ TRIM_I and 0x8100 reads TRIM_Q.
 | write | takes effect on the 16th rising edge; a frame cut short by csb writes nothing; bits after the 16th are ignored |
 | read | sdo holds data bit 7 from the 8th falling edge and bit 0 from the 15th, for the rising edges 9 to 16 |
 | sdo | low while csb is high and outside a read's data phase, valid 10 ns after a falling edge at most |
-| rst_n | asynchronous, active low, both codes to zero |
+| rst_n | asynchronous, active low, at either level of csb: both codes to zero, any frame ended, sdo low |
 
 The register has a self-checking Icarus testbench against a reference model (writes,
 read-back, frames cut short, back-to-back frames, codes at both ends, unknown addresses and
-2000 random frames) and a reset test that fails on any unknown output. The kit's stock
-OpenROAD flow takes it to a routed sky130hd block with slow (ss, 100 C, 1.60 V) and fast
-(ff, -40 C, 1.95 V) corners and a 5% derate (run S4):
+2000 random frames) and a reset test that fails on any unknown output. The reset test holds
+every input at its idle level from before time zero (csb high, rst_n high), pulses rst_n
+with csb high and writes the first frame, then asserts reset at every input level. The
+kit's stock OpenROAD flow takes the register to a routed sky130hd block with slow (ss,
+100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners and a 5% derate (flow bench on commit
+f0165f6):
 
 | figure | slow | fast | limit |
 |---|---|---|---|
-| worst setup and recovery slack (ns) | 7.82 | 9.20 | 0 or more |
+| worst setup and recovery slack (ns) | 7.83 | 9.20 | 0 or more |
 | worst hold and removal slack (ns) | 0.89 | 0.24 | 0 or more |
 | routing violations | 0 | | 0 |
 
-The testbench made 357885 checks with 0 failures and 0 unknown outputs after reset. Flow figures beyond slack: cell_count = 269, cell_area_um2 = 2531.18.
+The testbenches made 357985 checks with 0 failures and 0 unknown outputs after reset
+(logic bench on the same commit). Flow figures beyond slack: cell_count = 266,
+cell_area_um2 = 2598.7.
 
 ## Layout
 
