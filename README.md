@@ -36,8 +36,9 @@ sclk, sdi, csb, rst_n ─ trim_register ─ trim_ip/trim_in[5:0] ─ trim DAC in
 When `en` is low, the bias block turns every bias line off and the macro draws about a
 microamp with the bench current still applied. The LO buffers' tail filters carry three times
 the capacitance behind a third of the resistance, because the limiting stages kick them when
-the LO starts, so the benches' 30 ns records are settled ones (section "Power-down and
-turn-on").
+the LO starts, so the wanted sideband, image and CIM3 of the benches' 30 ns records are
+settled to the settling rows. The LO leakage is not, and keeps falling in later records
+(section "Power-down and turn-on").
 
 ## Results
 
@@ -187,23 +188,25 @@ time constant near 90 ns, which the LO kick needs (below), so the 200 ns aim is 
 open `en` is held low by a weak pull-down, so the macro powers down, and a driven-high `en`
 sinks 1.2 to 2.8 uA.
 
-The benches' 30 ns records are settled ones. When the LO starts, the limiting stages' tails
-rise 0.1 to 0.25 V and kick the buffers' sink gate nodes through the sinks' Cgd. Each of
-those filters keeps its corner with three times the capacitance (NMOS gate) behind a third
-of the resistance, so the kick is a third as large. The settling bench runs the sideband
-deck on to 480 ns and holds its 30 ns record to a late one (rows above), which keeps a
--42 dBc image and a -40 dBc CIM3 to 0.5 dB.
+When the LO starts, the limiting stages' tails rise 0.1 to 0.25 V and kick the buffers' sink
+gate nodes through the sinks' Cgd. Each of those filters keeps its corner with three times
+the capacitance (NMOS gate) behind a third of the resistance. The kick is then a third as
+large, so the wanted sideband, image and CIM3 of the benches' 30 ns records are settled to
+the settling rows. The LO leakage is not, and keeps falling in later records. The settling
+bench runs the sideband deck on to 480 ns and holds its 30 ns record to a late one (rows
+above), which keeps a -42 dBc image and a -40 dBc CIM3 to 0.5 dB.
 
 ## LO leakage trim
 
 Untrimmed, LO leakage is set by the baseband offsets: the baseband pairs, their sinks and
-degeneration, quad threshold mismatch against the DC current, and capacitive feedthrough. The
-model's draws put the equivalent offset at 1.3 mV rms at the baseband input, so a radio that
-wants -60 dBc needs a trim. Each mixer carries one signed current DAC (`circuits/trim_dac.spice`)
-that draws a DC current from one of the quad common sources (`com_p` or `com_n`), where the
-baseband pair's offset current acts. The quad commutates it to the LO exactly as it does the
-offset, so a code in I and one in Q null any leakage phasor, because the two paths' leakage
-lies 90 degrees apart.
+degeneration, quad threshold mismatch against the DC current, and capacitive feedthrough.
+The model's draws put the equivalent offset at 1.3 mV rms at the baseband input, so a radio
+that wants -60 dBc needs a trim. Each mixer carries one signed current DAC
+(`circuits/trim_dac.spice`) that draws a DC current from one of the quad common sources
+(`com_p` or `com_n`), where the baseband pair's offset current acts. The quad commutates it
+to the LO as it does the offset, and the two paths' leakage lies 90 degrees apart, so at DC
+a code in I and one in Q null any leakage phasor within the DAC's range, to half a step. At
+the output the null is coarser near a carry of either code (the step row below).
 
 | item | value |
 |---|---|
@@ -211,7 +214,7 @@ lies 90 degrees apart.
 | DAC | binary-weighted NMOS sinks of 1, 2, 4, 8, 16 and 32 units, each steered by two minimum NMOS switches to `com_p` or `com_n` |
 | unit | nfet_01v8 W = 1 um, L = 4.5 um, 1.03 uA at tt, on the DAC's own gate filter (42 kohm and 1 pF from `nmix`) |
 | range | 9.22 mV at the baseband input at tt (the pair's Gm is 6.9 mS), 8.43 mV at worst (ss_hot), against 6.5 mV (5 sigma); run S4, schematic DAC |
-| step | 0.148 mV at the baseband input at tt, so half a step in both paths leaves -69.1 dBc (-68.2 at ff_cold, by the model's relation); run S4, schematic DAC |
+| step | 0.148 mV at the baseband input at tt, so half a step in both paths leaves -69.1 dBc (-68.2 at ff_cold, by the model's relation); run S4, schematic DAC. The step and the half-step figure hold at DC. At the output a carry of the code moves the leakage by more than a step, at an angle to the DAC's direction, so the output is not monotonic in the code at 0.6 and 1.8 GHz, and the half-step figure is not reached near a carry. |
 | zero code | all twelve switches open, no DAC current and no DAC noise |
 
 The DAC's unit current follows the mixer's vdd/R line, so its step at the baseband input
@@ -250,7 +253,8 @@ A radio trims once, by an iterative search on the measured leakage. The `trim` c
 (`proquad/trim_bench.py`, search in `proquad/trim.py`) does the same on the transistors for
 each mismatch sample at tt. Each simulator run is a short transient of the whole modulator
 with its codes set from the start: 10 ns of settling, then a leakage window of whole LO
-periods with the baseband at its common mode. Three runs read the leakage at the start codes
+periods with the baseband at its common mode. Each leakage window thus starts 10 ns after the
+LO starts, before the leakage has settled. Three runs read the leakage at the start codes
 and with each code 16 steps away, which gives the leakage phasor and its slope in each code,
 and the first of them also starts a 100 MHz baseband for a 10 ns window of the wanted
 sideband, against which the leakage is given in dBc. Newton steps on both codes at once

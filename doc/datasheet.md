@@ -126,8 +126,8 @@ Per test LO, at each corner (same run):
 | 1.0 GHz | upper sideband (dBm) | -4.29 | -5.37 | -4.30 | -3.49 | -5.38 |
 | 1.1 GHz | upper sideband (dBm) | -4.50 | -5.61 | -4.51 | -3.69 | -5.58 |
 | 1.8 GHz | upper sideband (dBm) | -5.88 | -7.13 | -5.95 | -5.07 | -6.99 |
-| 0.6 GHz | LO leakage, no mismatch (dBc) | -72.0 | -71.3 | -69.4 | -72.6 | -73.5 |
-| 1.8 GHz | LO leakage, no mismatch (dBc) | -62.5 | -62.8 | -63.0 | -64.2 | -64.6 |
+| 0.6 GHz | LO leakage, no mismatch, 30 to 80 ns record, not settled (dBc) | -72.0 | -71.3 | -69.4 | -72.6 | -73.5 |
+| 1.8 GHz | LO leakage, no mismatch, 30 to 80 ns record, not settled (dBc) | -62.5 | -62.8 | -63.0 | -64.2 | -64.6 |
 
 The image rejection at tt near 1 GHz is 18 dB worse than in S2 (-50.8 against -68.5 dBc).
 The LO chain's phase error at the quad gates at tt and 1.0 GHz rose from 0.017 to 0.297
@@ -293,10 +293,11 @@ corners they run at:
 The sign-off records start 30 ns after the LO. When the LO starts, the limiting stages' tails
 rise 0.1 to 0.25 V and kick the LO buffers' sink gate nodes through the sinks' Cgd. Each of
 those filters keeps its corner (near 2 MHz) with three times the capacitance behind a third of
-the resistance, so the kick is a third as large and the records are settled ones. The
-settling bench runs the sideband deck on to 480 ns and compares its 30 ns record with the one
-that starts 400 ns later, tone by tone (run S4, transistors). The rows run at ff_cold too,
-where CIM3 is worst:
+the resistance, so the kick is a third as large, and the wanted sideband, image and CIM3 of
+the records are settled to the rows below. The LO leakage is not among the settling rows and
+has not settled in the 30 ns record. The settling bench runs the sideband deck on to 480 ns
+and compares its 30 ns record with the one that starts 400 ns later, tone by tone (run S4,
+transistors). The rows run at ff_cold too, where CIM3 is worst:
 
 | corner | LO | image change (dBc) | CIM3 change (dBc) | wanted sideband change (dB) |
 |---|---|---|---|---|
@@ -345,10 +346,11 @@ held low by the weak pull-down, so the macro powers down.
 ## LO leakage trim
 
 Each mixer has a signed current DAC that draws a DC current from one of its quad common
-sources, where the baseband pair's offset current acts, so a code in I and one in Q null the
-leakage phasor. The codes sit in a serial register, the macro's only logic. rst_n clears
-both codes, which opens every DAC switch, so the untrimmed figures of the performance table
-hold until codes are written.
+sources, where the baseband pair's offset current acts, so at DC a code in I and one in Q
+null the leakage phasor to half a step. At the output the null is coarser near a carry of
+either code (section "DAC"). The codes sit in a serial register, the macro's only logic.
+rst_n clears both codes, which opens every DAC switch, so the untrimmed figures of the
+performance table hold until codes are written.
 
 ### DAC
 
@@ -371,7 +373,10 @@ transistors, the DAC as its schematic):
 The half-step figure is the LO leakage that half of the largest step leaves in both paths at
 once, by the model's relation between offset and leakage, so it is a model figure on measured
 steps. Over the 16 mismatch samples at tt the smallest step of either path is 0.59 or more of the
-mean step (worst sample 15), so the DAC is monotonic in every sample. The
+mean step (worst sample 15), so the DAC is monotonic at DC in every sample. The step and the
+half-step figure hold at DC. At the output a carry of the code moves the leakage by more than
+a step, at an angle to the DAC's direction, so the output is not monotonic in the code at 0.6
+and 1.8 GHz, and the half-step figure is not reached near a carry. The
 co-simulation bench (register in Icarus under ngspice, switch lines through bridges with
 200 ps edges) reads 1.03 uA a unit and 65.0 (I) and 65.0 (Q) uA at full scale at tt, nothing at zero
 code, and the right bit order and sign in both paths.
@@ -393,7 +398,8 @@ chain rises 0.3 to 0.4 dB at full code and the total is unchanged.
 The trim bench searches as a radio's calibration would, once for each of the 16 mismatch
 samples at tt (run S4, transistors, with the drawn mixers). Each simulator run sets its
 codes from the start and reads the leakage in a window of whole LO periods with the baseband
-at its common mode. The leakage is given in dBc of the wanted sideband of a 10 ns window of
+at its common mode. Each leakage window starts 10 ns after the LO starts, before the leakage
+has settled. The leakage is given in dBc of the wanted sideband of a 10 ns window of
 a 100 MHz baseband, which reads 0.1 to 0.2 dB below the 20 MHz sideband deck. Leakage in
 dBc, codes as I, Q:
 
